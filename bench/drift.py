@@ -1,0 +1,43 @@
+"""Transconductance drift: trimmed at 27 C, then run at -40 C and 85 C with the
+code held."""
+
+import sys
+from pathlib import Path
+
+from elastic_ohm import bench, trim
+
+TEMPERATURES = {"m40": -40, "85": 85}
+
+
+def main():
+    folder = Path(bench.setting("SIGNOFF_DIR"))
+
+    # TRIM AT 27 C
+    readings = bench.run(bench.deck("drift: tester readings at code 0 and 27 C",
+                                    "option temp=27\n" + bench.set_code(0) + "\n"
+                                    + bench.dc_readings("tester", (0.7, 1.5))),
+                         "tester", ["tester_vin0", "tester_iout0", "tester_vin1", "tester_iout1"])
+    code = trim.solve(bench.tester_file(readings, "tester", folder / "tester.csv"))
+
+    # CODE HELD OVER TEMPERATURE
+    lines = [bench.set_code(code), "option temp=27", bench.dc_readings("t27", (0.5, 1.5))]
+    for label, celsius in TEMPERATURES.items():
+        lines += [f"option temp={celsius}", bench.dc_readings(f"t{label}", (0.5, 1.5))]
+    expect = [f"t{label}_{q}{i}" for label in ("27", *TEMPERATURES) for q in ("vin", "iout") for i in (0, 1)]
+    values = bench.run(bench.deck("drift: transconductance over temperature", "\n".join(lines)), "drift", expect)
+
+    at_27 = bench.conductance(values, "t27")
+    changes = {label: (bench.conductance(values, f"t{label}") / at_27 - 1) * 100 for label in TEMPERATURES}
+    print(f"code = {code}")
+    for label, change in changes.items():
+        print(f"gm_change_{label}_pct = {change:.4f}")
+    # the worst by magnitude, so that a fall with temperature counts as drift
+    print(f"gm_drift_pct = {max(abs(change) for change in changes.values()):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.SimulationError, trim.TrimError) as error:
+        print(f"drift bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

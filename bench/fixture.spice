@@ -1,0 +1,34 @@
+* Sources and loads around the macro pins. Every resistor here is the
+* bench's, not the macro's, so all are noiseless.
+
+* SUPPLY, REFERENCE AND BIAS
+Vsupply vsupply 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+Rsupply vsupply vdd 1 noisy=0
+Vreference vreference 0 {vref}
+Rreference vreference vref 1k noisy=0
+Ibias vdd ibias {ibias}
+Ribias vdd ibias 10meg noisy=0
+
+* INPUT DRIVER
+Rsource vin_drive vin 10 noisy=0
+
+* TRIM PINS
+Vtrim0 trim0_drive 0 0
+Vtrim1 trim1_drive 0 0
+Vtrim2 trim2_drive 0 0
+Vtrim3 trim3_drive 0 0
+Vtrim4 trim4_drive 0 0
+Rtrim0 trim0_drive trim0 1k noisy=0
+Rtrim1 trim1_drive trim1 1k noisy=0
+Rtrim2 trim2_drive trim2 1k noisy=0
+Rtrim3 trim3_drive trim3 1k noisy=0
+Rtrim4 trim4_drive trim4 1k noisy=0
+
+* ADC LOAD
+Vsense adc_load out 0
+Rload adc_load adc_ref 100 noisy=0
+Cload adc_load adc_ref 0.5p
+Vadc adc_ref 0 {vadc}
+Hsense iout 0 Vsense 1
+
+.csparam bench_vdd = {vdd}

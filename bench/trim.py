@@ -1,0 +1,45 @@
+"""Trim at the corner: tester readings at code 0, the product solver, then the
+transconductance error at the chosen code and at the nominal code 15."""
+
+import sys
+from pathlib import Path
+
+from elastic_ohm import bench, trim
+
+GM_TARGET_S = 0.5e-3
+
+
+def error_pct(conductance):
+    # a magnitude, so that a part trimmed low cannot pass a max-only row
+    return abs(conductance / GM_TARGET_S - 1) * 100
+
+
+def main():
+    folder = Path(bench.setting("SIGNOFF_DIR"))
+
+    # TESTER READINGS AT CODE 0
+    readings = bench.run(bench.deck("trim: tester readings at code 0",
+                                    bench.set_code(0) + "\n" + bench.dc_readings("tester", (0.7, 1.5))),
+                         "tester", ["tester_vin0", "tester_iout0", "tester_vin1", "tester_iout1"])
+    code = trim.solve(bench.tester_file(readings, "tester", folder / "tester.csv"))
+
+    # TRIMMED AND NOMINAL CODES
+    control = "\n".join([bench.set_code(code), bench.dc_readings("trimmed", (0.5, 1.5)),
+                         bench.set_code(15), bench.dc_readings("nominal", (0.5, 1.5))])
+    values = bench.run(bench.deck("trim: transconductance at the trimmed and nominal codes", control), "measure",
+                       [f"{p}_{q}{i}" for p in ("trimmed", "nominal") for q in ("vin", "iout") for i in (0, 1)])
+
+    trimmed = bench.conductance(values, "trimmed")
+    nominal = bench.conductance(values, "nominal")
+    print(f"code = {code}")
+    print(f"gm_trimmed_ms = {trimmed * 1e3:.6f}")
+    print(f"gm_error_pct = {error_pct(trimmed):.4f}")
+    print(f"gm_error_untrimmed_pct = {error_pct(nominal):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (bench.SimulationError, trim.TrimError) as error:
+        print(f"trim bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

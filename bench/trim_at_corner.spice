@@ -1,0 +1,53 @@
+* Sets the trim pins to the code that the tester readings at this corner
+* call for: output current at code 0 with 0.7 V and 1.5 V at Vinput, each
+* taken against the voltage measured at the vin pin. The code follows the
+* relation of the trim solver, round(80 r - 65) with r = 0.40625 mS / G0.
+
+.control
+set num_threads=1
+
+* TESTER READINGS AT CODE 0
+alter vinput dc = 0.7
+op
+let reading = v(vin)
+set trim_vin_low = "$&reading"
+let reading = i(vsense)
+set trim_iout_low = "$&reading"
+alter vinput dc = 1.5
+op
+let reading = v(vin)
+set trim_vin_high = "$&reading"
+let reading = i(vsense)
+set trim_iout_high = "$&reading"
+
+* CODE AND PINS
+setplot const
+let trim_g0 = ($trim_iout_low - $trim_iout_high) / ($trim_vin_high - $trim_vin_low)
+let trim_ratio = 0.40625e-3 / trim_g0
+if trim_ratio < 0.8125
+  echo "trim refused: resistance below the trimmable range"
+  quit 1
+end
+if trim_ratio > 1.2
+  echo "trim refused: resistance above the trimmable range"
+  quit 1
+end
+if $trim_iout_high < 0.1e-3
+  echo "trim refused: the 1.5 V reading clipped"
+  quit 1
+end
+let trim_code = floor(80 * trim_ratio - 65 + 0.5)
+if trim_code > 31
+  let trim_code = 31
+end
+if trim_code < 0
+  let trim_code = 0
+end
+alter vtrim4 dc = floor(trim_code / 16) * bench_vdd
+alter vtrim3 dc = (floor(trim_code / 8) - 2 * floor(trim_code / 16)) * bench_vdd
+alter vtrim2 dc = (floor(trim_code / 4) - 2 * floor(trim_code / 8)) * bench_vdd
+alter vtrim1 dc = (floor(trim_code / 2) - 2 * floor(trim_code / 4)) * bench_vdd
+alter vtrim0 dc = (trim_code - 2 * floor(trim_code / 2)) * bench_vdd
+echo "trim_code = $&trim_code"
+echo "trim_ratio = $&trim_ratio"
+.endc

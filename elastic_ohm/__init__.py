@@ -1,0 +1,1 @@
+"""Trim solver, bench helpers and measurements of the elastic-ohm transconductor."""

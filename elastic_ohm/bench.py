@@ -1,0 +1,126 @@
+"""Decks and ngspice runs for the command benches (trim, function, drift).
+
+Each command bench runs under signoff, which sets SIGNOFF_HEADER (models,
+temperature, seed and corner parameters) and SIGNOFF_NETLIST (the leaf cells).
+The decks written here add the levels above the leaf cells and the bench
+fixture, and print their readings as 'result NAME VALUE' lines, which are
+parsed here and never reach signoff as figures.
+"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RESULT = re.compile(r"^result\s+(\w+)\s+(\S+)\s*$")
+ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|no such vector|singular matrix|timestep too small",
+                   re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run that failed or gave no reading."""
+
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def corner_temperature():
+    return float(setting("SIGNOFF_TEMP"))
+
+
+def deck(title, control, source="dc 1.0"):
+    """A whole-circuit deck around elastic_ohm with the bench fixture."""
+    return "\n".join([
+        title,
+        f".include {setting('SIGNOFF_HEADER')}",
+        f".include {setting('SIGNOFF_NETLIST')}",
+        f".include {ROOT / 'circuit' / 'eo_core.spice'}",
+        f".include {ROOT / 'circuit' / 'elastic_ohm.spice'}",
+        f".include {ROOT / 'bench' / 'fixture.spice'}",
+        f"Vinput vin_drive 0 {source}",
+        "Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 elastic_ohm",
+        ".control",
+        "set num_threads=1",
+        control.strip(),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def set_code(code):
+    """Control lines that drive the trim pins with a 5-bit code."""
+    return "\n".join(f"alter vtrim{bit} dc = {(code >> bit) & 1} * bench_vdd" for bit in range(5))
+
+
+def reading(label, vector):
+    """Control lines that print one reading for parse()."""
+    return f"let reading = {vector}\necho \"result {label} $&reading\""
+
+
+def dc_readings(prefix, voltages):
+    """Operating points at each source voltage: pin voltage and output current."""
+    lines = []
+    for index, volts in enumerate(voltages):
+        lines += [f"alter vinput dc = {volts}", "op",
+                  reading(f"{prefix}_vin{index}", "v(vin)"),
+                  reading(f"{prefix}_iout{index}", "i(vsense)")]
+    return "\n".join(lines)
+
+
+def parse(log):
+    values = {}
+    for line in log.splitlines():
+        match = RESULT.match(line.strip().strip('"'))
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimulationError(f"unreadable result line: {line.strip()}") from None
+    return values
+
+
+def run(text, name, expect):
+    """Run one deck in SIGNOFF_DIR and return its readings, all of expect present."""
+    folder = Path(setting("SIGNOFF_DIR"))
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
+                              timeout=1800)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{name}: ngspice ran past 30 minutes") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    problems = [line.strip() for line in log.splitlines() if ERROR.search(line)]
+    if done.returncode != 0 or problems:
+        detail = "; ".join(problems[:3]) or f"exit status {done.returncode}"
+        raise SimulationError(f"{name}: {detail} (see {folder / (name + '.log')})")
+    values = parse(log)
+    missing = [label for label in expect if label not in values]
+    if missing:
+        raise SimulationError(f"{name}: no reading for {', '.join(missing)} (see {folder / (name + '.log')})")
+    return values
+
+
+def conductance(values, prefix, low=0, high=1):
+    """Transconductance magnitude from two readings, against the pin voltage."""
+    delta_i = values[f"{prefix}_iout{low}"] - values[f"{prefix}_iout{high}"]
+    delta_v = values[f"{prefix}_vin{high}"] - values[f"{prefix}_vin{low}"]
+    return delta_i / delta_v
+
+
+def tester_file(values, prefix, path):
+    """The tester's CSV of the two code-0 readings, as the trim solver reads it."""
+    rows = ["vin_v,iout_a,code"]
+    for index in (0, 1):
+        rows.append(f"{values[f'{prefix}_vin{index}']:.9g},{values[f'{prefix}_iout{index}']:.9g},0")
+    Path(path).write_text("\n".join(rows) + "\n")
+    return path

@@ -1,0 +1,111 @@
+"""Smallest VDS - VDSAT over the transistors of an ngspice 'show m' listing.
+
+Devices that work in triode on purpose (switches, MOS capacitors) are named
+on the command line with the reason, and are listed but not judged.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+FIELDS = ("vds", "vdsat", "id")
+
+
+class ListingError(ValueError):
+    """A device listing that cannot be judged."""
+
+
+def device_path(word):
+    """Instance path of a device, without the model part that ngspice cuts short."""
+    parts = word.rstrip(".").split(".")
+    if len(parts) > 2 and parts[-1].startswith("m"):
+        parts = parts[:-1]
+    return ".".join(parts)
+
+
+def parse(text):
+    """Device name to its fields, from the column blocks of 'show m : vds vdsat id'."""
+    devices = {}
+    names = None
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            names = [device_path(word) for word in words[1:]]
+            for name in names:
+                if name in devices:
+                    raise ListingError(f"line {number}: device name {name} is repeated (names cut short?)")
+                devices[name] = {}
+        elif words[0] in FIELDS:
+            if names is None or len(words) != len(names) + 1:
+                raise ListingError(f"line {number}: {words[0]} row does not match its device row")
+            for name, word in zip(names, words[1:]):
+                try:
+                    devices[name][words[0]] = float(word)
+                except ValueError:
+                    raise ListingError(f"line {number}: {word!r} is not a number") from None
+    if not devices:
+        raise ListingError("no devices in the listing")
+    for name, fields in devices.items():
+        missing = [field for field in FIELDS if field not in fields]
+        if missing:
+            raise ListingError(f"{name} has no {', '.join(missing)}")
+    return devices
+
+
+def margins(devices, excluded=()):
+    """Margin of each judged device, largest first, and the excluded names."""
+    judged, skipped = {}, []
+    for name, fields in devices.items():
+        if any(pattern in name for pattern in excluded):
+            skipped.append(name)
+        else:
+            judged[name] = abs(fields["vds"]) - abs(fields["vdsat"])
+    if not judged:
+        raise ListingError("every device is excluded")
+    return judged, skipped
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("listing")
+    parser.add_argument("--exclude", action="append", default=[], metavar="PATTERN=REASON")
+    args = parser.parse_args(argv)
+    patterns = {}
+    for item in args.exclude:
+        pattern, _, reason = item.partition("=")
+        if not reason:
+            parser.error(f"--exclude {item}: give a reason after '='")
+        patterns[pattern] = reason
+
+    path = Path(args.listing)
+    if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / path
+    try:
+        devices = parse(path.read_text())
+        judged, skipped = margins(devices, patterns)
+    except OSError as error:
+        print(f"headroom: cannot read {path}: {error.strerror}", file=sys.stderr)
+        return 1
+    except ListingError as error:
+        print(f"headroom: {path}: {error}", file=sys.stderr)
+        return 1
+
+    # LISTING
+    print(f"{'device':<28} {'vds':>8} {'vdsat':>8} {'margin':>8} {'id_ua':>9}")
+    for name in sorted(devices):
+        fields = devices[name]
+        margin = f"{judged[name]:8.3f}" if name in judged else "  triode"
+        print(f"{name:<28} {abs(fields['vds']):8.3f} {abs(fields['vdsat']):8.3f} {margin} {fields['id'] * 1e6:9.2f}")
+    for pattern, reason in patterns.items():
+        print(f"not judged, {pattern}: {reason}")
+    worst = min(judged, key=judged.get)
+    print(f"smallest margin at {worst}")
+    print(f"headroom_v = {judged[worst]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,66 @@
+import pytest
+
+from elastic_ohm import headroom
+
+LISTING = """
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xd.xcore.x1.xm1.ms m.xd.xcore.x1.xm2.ms m.xd.xrin.xsw4.msky1
+      model xd.xcore.x1.xm1:nlo xd.xcore.x1.xm2:plo xd.xrin.xsw4:nlowvt
+        vds              0.400000              -0.900000              0.002000
+      vdsat              0.150000              -0.100000              0.050000
+         id           3.0e-05           -3.0e-05           1.0e-06
+
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xd.xcore.x4.xm1.ms
+      model xd.xcore.x4.xm1:nlo
+        vds               0.300000
+      vdsat               0.120000
+         id           4.5e-04
+"""
+
+
+def test_margins_and_worst():
+    judged, skipped = headroom.margins(headroom.parse(LISTING), ["xrin."])
+    assert judged["m.xd.xcore.x1.xm1"] == pytest.approx(0.25)
+    assert judged["m.xd.xcore.x1.xm2"] == pytest.approx(0.80)   # PMOS signs folded
+    assert judged["m.xd.xcore.x4.xm1"] == pytest.approx(0.18)
+    assert skipped == ["m.xd.xrin.xsw4"]
+    assert min(judged, key=judged.get) == "m.xd.xcore.x4.xm1"
+
+
+def test_switch_is_worst_unless_excluded():
+    judged, _ = headroom.margins(headroom.parse(LISTING))
+    assert min(judged.values()) == pytest.approx(-0.048)
+
+
+def test_command_prints_smallest(tmp_path, capsys):
+    path = tmp_path / "op.txt"
+    path.write_text(LISTING)
+    assert headroom.main([str(path), "--exclude", "xrin.=trim switches, in triode"]) == 0
+    out = capsys.readouterr().out
+    assert out.strip().endswith("headroom_v = 0.1800")
+    assert "not judged, xrin.: trim switches, in triode" in out
+
+
+def test_exclude_needs_reason(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text(LISTING)
+    with pytest.raises(SystemExit):
+        headroom.main([str(path), "--exclude", "xrin."])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no devices"),
+    (LISTING.replace("0.120000", "n/a"), "not a number"),
+    (LISTING.replace("      vdsat               0.120000\n", ""), "has no vdsat"),
+    (LISTING.replace("0.300000", "0.3 0.4"), "does not match"),
+    (LISTING.replace("m.xd.xcore.x4.xm1.ms", "m.xd.xcore.x1.xm1.ms"), "repeated"),
+])
+def test_garbled_listings(text, message):
+    with pytest.raises(headroom.ListingError, match=message):
+        headroom.margins(headroom.parse(text))
+
+
+def test_missing_file(tmp_path, capsys):
+    assert headroom.main([str(tmp_path / "absent.txt")]) == 1
+    assert "cannot read" in capsys.readouterr().err
