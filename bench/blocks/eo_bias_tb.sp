@@ -1,0 +1,129 @@
+eo_bias block bench
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../../circuit/eo_bias.spice
+.temp 27
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 dc 1.8 pwl(0 0 10u 1.8)
+Vmeas vdd vdd_bias 0 ; eo_bias supply current
+Ibias 0 ibias dc 10u ac 1
+Rbias ibias 0 10meg noisy=0
+Emid mid 0 vdd 0 0.5 ; load drains at mid-supply
+
+X1 vdd_bias 0 ibias pb pbf nb nsink eo_bias
+
+* BIAS LINE LOADS
+XLPB mid pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; 10 pb units
+XLPBF mid pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 16 pbf units
+XLNB mid nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 ; 20 nb units
+
+* MIRROR TEST UNITS
+XTPB tpb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vtpb tpb mid 0
+XTPBF tpbf pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vtpbf tpbf mid 0
+XTNB tnb nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vtnb mid tnb 0
+
+* SINK STAND-IN
+Vsd sink_d 0 0.5 ; virtual ground level
+XMS sink_d nsink sink_s 0 sky130_fd_pr__nfet_01v8_lvt w=140 l=1 nf=35 ad=20.88 as=20.88 pd=154.44 ps=154.44
+XRS1 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS2 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS3 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS4 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS5 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS6 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS7 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS8 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS9 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS10 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS11 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS12 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS13 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS14 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS15 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS16 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS17 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS18 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS19 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS20 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS21 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS22 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS23 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS24 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS25 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS26 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS27 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS28 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS29 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS30 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS31 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS32 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS33 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS34 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+XRS35 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+
+.control
+set num_threads=1
+
+* OPERATING POINT
+op
+let v_pb = v(pb)
+let v_pbf = v(pbf)
+let v_nb = v(nb)
+let v_nsink = v(nsink)
+let i_pb_unit = 1e6 * i(vtpb)
+let i_pbf_unit = 1e6 * i(vtpbf)
+let i_nb_unit = 1e6 * i(vtnb)
+let i_sink = -1e3 * i(vsd)
+let i_bias = 1e6 * i(vmeas)
+let c_filter = 1e12 * @m.x1.xcf.msky130_fd_pr__nfet_01v8_lvt[cgg]
+set pb_v = $&v_pb
+set pbf_v = $&v_pbf
+set nb_v = $&v_nb
+set nsink_v = $&v_nsink
+set pb_unit_ua = $&i_pb_unit
+set pbf_unit_ua = $&i_pbf_unit
+set nb_unit_ua = $&i_nb_unit
+set sink_ma = $&i_sink
+set bias_supply_ua = $&i_bias
+set filter_cap_pf = $&c_filter
+
+* NSINK NOISE AT 1 MHZ
+noise v(nsink) ibias lin 1 1meg 1meg
+setplot noise1
+let vn_nsink = 1e9 * onoise_spectrum
+set nsink_noise_nv = $&vn_nsink
+
+* FILTER CORNER
+ac dec 50 100 10meg
+let filter_gain = mag(v(nsink) / v(x1.nrep))
+meas ac f_corner when filter_gain=0.70711 fall=1
+let f_corner_khz = 1e-3 * f_corner
+set filter_corner_khz = $&f_corner_khz
+
+* START-UP, VDD RAMP OVER 10 US
+tran 0.2u 500u
+let v_final = v(nsink)[length(v(nsink)) - 1]
+let error = abs(v(nsink) / v_final - 1)
+meas tran t_settle when error=0.01 cross=last
+let settle_us = 1e6 * t_settle
+set nsink_settle_us = $&settle_us
+
+* FIGURES
+echo "pb_v = $pb_v"
+echo "pbf_v = $pbf_v"
+echo "nb_v = $nb_v"
+echo "nsink_v = $nsink_v"
+echo "pb_unit_ua = $pb_unit_ua"
+echo "pbf_unit_ua = $pbf_unit_ua"
+echo "nb_unit_ua = $nb_unit_ua"
+echo "sink_ma = $sink_ma"
+echo "bias_supply_ua = $bias_supply_ua"
+echo "filter_cap_pf = $filter_cap_pf"
+echo "nsink_noise_nv = $nsink_noise_nv"
+echo "filter_corner_khz = $filter_corner_khz"
+echo "nsink_settle_us = $nsink_settle_us"
+.endc
+.end

@@ -1,0 +1,32 @@
+.subckt eo_stage3 vdd vss v2 v2r v3 pbf nb
+
+* FOLLOWER SOURCES
+XMsf f2 pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; eight pbf units, 80 uA, low VDSAT for ss
+XMsfr f2r pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; eight pbf units, 80 uA
+
+* FOLLOWERS
+* Bodies stay at vdd. A separate well per follower would hang the well and drain
+* junctions on f2 and pull the follower pole under 1 GHz, and the body effect
+* adds level shift at ff where the tail needs it.
+XMf vss v2 f2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; low VSG for source headroom at ss
+XMfr vss v2r f2r vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
+* INPUT PAIR
+* gm3 is about 3.5 mS a side. The loop gain that the Miller capacitors feed
+* past the amplifier above 200 MHz falls as gm1 / gm3, so gm3 sets the gain
+* margin.
+XMn v3 f2 tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.3 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 ; weak inversion, 200 uA a side
+XMnr d3 f2r tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.3 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMtail tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=2 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18 ; forty nb units, 400 uA, l=2 for mirror accuracy
+
+* MIRROR LOAD
+XMp v3 d3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.42 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; L trades gain against mirror pole
+XMpr d3 d3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.42 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+
+* WIRE LOAD
+Cw_f2 f2 vss 10f ; wire-load estimate
+Cw_f2r f2r vss 10f ; wire-load estimate
+Cw_tail tail vss 10f ; wire-load estimate
+Cw_d3 d3 vss 5f ; wire-load estimate
+
+.ends eo_stage3
