@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from elastic_ohm import bench, trim
+from elastic_ohm.figures import drift_pct
 
 TEMPERATURES = {"m40": -40, "85": 85}
 
@@ -27,12 +28,11 @@ def main():
     values = bench.run(bench.deck("drift: transconductance over temperature", "\n".join(lines)), "drift", expect)
 
     at_27 = bench.conductance(values, "t27")
-    changes = {label: (bench.conductance(values, f"t{label}") / at_27 - 1) * 100 for label in TEMPERATURES}
+    others = {label: bench.conductance(values, f"t{label}") for label in TEMPERATURES}
     print(f"code = {code}")
-    for label, change in changes.items():
-        print(f"gm_change_{label}_pct = {change:.4f}")
-    # the worst by magnitude, so that a fall with temperature counts as drift
-    print(f"gm_drift_pct = {max(abs(change) for change in changes.values()):.4f}")
+    for label, conductance in others.items():
+        print(f"gm_change_{label}_pct = {(conductance / at_27 - 1) * 100:.4f}")
+    print(f"gm_drift_pct = {drift_pct(at_27, list(others.values())):.4f}")
 
 
 if __name__ == "__main__":

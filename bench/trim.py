@@ -5,13 +5,7 @@ import sys
 from pathlib import Path
 
 from elastic_ohm import bench, trim
-
-GM_TARGET_S = 0.5e-3
-
-
-def error_pct(conductance):
-    # a magnitude, so that a part trimmed low cannot pass a max-only row
-    return abs(conductance / GM_TARGET_S - 1) * 100
+from elastic_ohm.figures import gm_error_pct
 
 
 def main():
@@ -33,8 +27,8 @@ def main():
     nominal = bench.conductance(values, "nominal")
     print(f"code = {code}")
     print(f"gm_trimmed_ms = {trimmed * 1e3:.6f}")
-    print(f"gm_error_pct = {error_pct(trimmed):.4f}")
-    print(f"gm_error_untrimmed_pct = {error_pct(nominal):.4f}")
+    print(f"gm_error_pct = {gm_error_pct(trimmed):.4f}")
+    print(f"gm_error_untrimmed_pct = {gm_error_pct(nominal):.4f}")
 
 
 if __name__ == "__main__":

@@ -13,21 +13,21 @@ Emid mid 0 vdd 0 0.5 ; load drains at mid-supply
 X1 vdd_bias 0 ibias pb pbf nb nsink eo_bias
 
 * BIAS LINE LOADS
-XLPB mid pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; 10 pb units
-XLPBF mid pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 ; 16 pbf units
-XLNB mid nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=1 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 ; 20 nb units
+XLPB mid pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; 7 pb units
+XLPBF mid pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 ; 16 pbf units
+XLNB mid nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=160 l=2 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18 ; 40 nb units
 
 * MIRROR TEST UNITS
-XTPB tpb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTPB tpb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Vtpb tpb mid 0
-XTPBF tpbf pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTPBF tpbf pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Vtpbf tpbf mid 0
-XTNB tnb nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTNB tnb nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vtnb mid tnb 0
 
 * SINK STAND-IN
 Vsd sink_d 0 0.5 ; virtual ground level
-XMS sink_d nsink sink_s 0 sky130_fd_pr__nfet_01v8_lvt w=140 l=1 nf=35 ad=20.88 as=20.88 pd=154.44 ps=154.44
+XMS sink_d nsink sink_s 0 sky130_fd_pr__nfet_01v8_lvt w=280 l=0.6 nf=70 ad=40.6 as=41.76 pd=300.3 ps=308.88
 XRS1 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
 XRS2 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
 XRS3 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215

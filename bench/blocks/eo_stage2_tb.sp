@@ -8,7 +8,7 @@ Vdd vdd 0 1.8
 Vidd1 vdd vdd1 0
 Vidd2 vdd vdd2 0
 Ibias pb 0 10u
-XMB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1
+XMB pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUTS

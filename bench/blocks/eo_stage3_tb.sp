@@ -10,9 +10,9 @@ Vss vss 0 0
 
 * BIAS UNITS
 Ipbf pbf 0 10u
-XMdp pbf pbf vddb vddb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdp pbf pbf vddb vddb sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Inb vddb nb 10u
-XMdn nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMdn nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INPUT DRIVE
 * The inductors close a slow loop that trims the differential input until the
