@@ -1,24 +1,14 @@
 """Transconductance drift: trimmed at 27 C, then run at -40 C and 85 C with the
 code held."""
 
-import sys
-from pathlib import Path
-
-from elastic_ohm import bench, trim
+from elastic_ohm import bench
 from elastic_ohm.figures import drift_pct
 
 TEMPERATURES = {"m40": -40, "85": 85}
 
 
 def main():
-    folder = Path(bench.setting("SIGNOFF_DIR"))
-
-    # TRIM AT 27 C
-    readings = bench.run(bench.deck("drift: tester readings at code 0 and 27 C",
-                                    "option temp=27\n" + bench.set_code(0) + "\n"
-                                    + bench.dc_readings("tester", (0.7, 1.5))),
-                         "tester", ["tester_vin0", "tester_iout0", "tester_vin1", "tester_iout1"])
-    code = trim.solve(bench.tester_file(readings, "tester", folder / "tester.csv"))
+    code = bench.trimmed_code("drift at 27 C", setup="option temp=27")
 
     # CODE HELD OVER TEMPERATURE
     lines = [bench.set_code(code), "option temp=27", bench.dc_readings("t27", (0.5, 1.5))]
@@ -36,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.SimulationError, trim.TrimError) as error:
-        print(f"drift bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command(main, "drift")

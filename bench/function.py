@@ -1,23 +1,15 @@
 """Whole circuit after a trim at the corner: transconductance from a 1 MHz sine,
 the fundamental of the output current over that of the vin pin voltage."""
 
-import sys
-from pathlib import Path
-
-from elastic_ohm import bench, trim
+from elastic_ohm import bench
 
 
 def main():
-    folder = Path(bench.setting("SIGNOFF_DIR"))
     vin_dc = float(bench.setting("SIGNOFF_VIN_DC"))
     vin_pp = float(bench.setting("SIGNOFF_VIN_PP"))
     fin = float(bench.setting("SIGNOFF_FIN"))
 
-    # TRIM
-    readings = bench.run(bench.deck("function: tester readings at code 0",
-                                    bench.set_code(0) + "\n" + bench.dc_readings("tester", (0.7, 1.5))),
-                         "tester", ["tester_vin0", "tester_iout0", "tester_vin1", "tester_iout1"])
-    code = trim.solve(bench.tester_file(readings, "tester", folder / "tester.csv"))
+    code = bench.trimmed_code("function")
 
     # SINE AT THE TRIMMED CODE
     # Three periods settle and fourier reads the fourth.
@@ -44,8 +36,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.SimulationError, trim.TrimError) as error:
-        print(f"function bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command(main, "function")

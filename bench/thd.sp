@@ -11,7 +11,7 @@ Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 elastic_ohm
 .include trim_at_corner.spice
 
 .control
-* Two periods settle, and fourier reads the last of the four.
+* Three periods settle, and fourier reads the fourth.
 set fourgridsize = 4096
 let tstep = bench_period / 2000
 let tstop = 4 * bench_period

@@ -1,21 +1,12 @@
 """Trim at the corner: tester readings at code 0, the product solver, then the
 transconductance error at the chosen code and at the nominal code 15."""
 
-import sys
-from pathlib import Path
-
-from elastic_ohm import bench, trim
+from elastic_ohm import bench
 from elastic_ohm.figures import gm_error_pct
 
 
 def main():
-    folder = Path(bench.setting("SIGNOFF_DIR"))
-
-    # TESTER READINGS AT CODE 0
-    readings = bench.run(bench.deck("trim: tester readings at code 0",
-                                    bench.set_code(0) + "\n" + bench.dc_readings("tester", (0.7, 1.5))),
-                         "tester", ["tester_vin0", "tester_iout0", "tester_vin1", "tester_iout1"])
-    code = trim.solve(bench.tester_file(readings, "tester", folder / "tester.csv"))
+    code = bench.trimmed_code("trim")
 
     # TRIMMED AND NOMINAL CODES
     control = "\n".join([bench.set_code(code), bench.dc_readings("trimmed", (0.5, 1.5)),
@@ -32,8 +23,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (bench.SimulationError, trim.TrimError) as error:
-        print(f"trim bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.command(main, "trim")

@@ -10,7 +10,10 @@ parsed here and never reach signoff as figures.
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+from elastic_ohm import trim
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULT = re.compile(r"^result\s+(\w+)\s+(\S+)\s*$")
@@ -124,3 +127,19 @@ def tester_file(values, prefix, path):
         rows.append(f"{values[f'{prefix}_vin{index}']:.9g},{values[f'{prefix}_iout{index}']:.9g},0")
     Path(path).write_text("\n".join(rows) + "\n")
     return path
+
+
+def trimmed_code(title, setup=""):
+    """Tester readings at code 0 through the fixture, then the product solver's code."""
+    readings = run(deck(f"{title}: tester readings at code 0", "\n".join([setup, set_code(0), dc_readings("tester", (0.7, 1.5))])),
+                   "tester", ["tester_vin0", "tester_iout0", "tester_vin1", "tester_iout1"])
+    return trim.solve(tester_file(readings, "tester", Path(setting("SIGNOFF_DIR")) / "tester.csv"))
+
+
+def command(main, name):
+    """Run a command bench, turning a failed simulation or trim into a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, trim.TrimError) as error:
+        print(f"{name} bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -46,3 +46,13 @@ def test_settings_must_come_from_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(bench.SimulationError, match="SIGNOFF_HEADER is not set"):
         bench.deck("title", "op")
+
+
+def test_command_turns_failures_into_exit_status(capsys):
+    def failing():
+        raise bench.SimulationError("tester: no reading for tester_vin0")
+
+    with pytest.raises(SystemExit) as stop:
+        bench.command(failing, "trim")
+    assert stop.value.code == 1
+    assert "trim bench failed: tester: no reading for tester_vin0" in capsys.readouterr().err
