@@ -1,11 +1,4 @@
-"""Decks and ngspice runs for the command benches (trim, function, drift).
-
-Each command bench runs under signoff, which sets SIGNOFF_HEADER (models,
-temperature, seed and corner parameters) and SIGNOFF_NETLIST (the leaf cells).
-The decks written here add the levels above the leaf cells and the bench
-fixture, and print their readings as 'result NAME VALUE' lines, which are
-parsed here and never reach signoff as figures.
-"""
+"""Decks and ngspice runs for the command benches (trim, function, drift)."""
 
 import os
 import re
@@ -16,6 +9,9 @@ from pathlib import Path
 from elastic_ohm import trim
 
 ROOT = Path(__file__).resolve().parent.parent
+
+# Readings come back as "result NAME VALUE" lines in each deck's own log in
+# SIGNOFF_DIR. Only what the bench itself prints reaches signoff as a figure.
 RESULT = re.compile(r"^result\s+(\w+)\s+(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b|could not find|no such vector|singular matrix|timestep too small",
                    re.IGNORECASE)
