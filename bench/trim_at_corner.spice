@@ -7,32 +7,34 @@
 set num_threads=1
 
 * TESTER READINGS AT CODE 0
+* Each reading is copied into the const plot at full precision, because a
+* let vector lives in the plot of its own operating point.
 alter vinput dc = 0.7
 op
-let reading = v(vin)
-set trim_vin_low = "$&reading"
-let reading = i(vsense)
-set trim_iout_low = "$&reading"
+set trim_plot = $curplot
+setplot const
+let trim_vin_low = {$trim_plot}.v(vin)
+let trim_iout_low = {$trim_plot}.i(vsense)
 alter vinput dc = 1.5
 op
-let reading = v(vin)
-set trim_vin_high = "$&reading"
-let reading = i(vsense)
-set trim_iout_high = "$&reading"
+set trim_plot = $curplot
+setplot const
+let trim_vin_high = {$trim_plot}.v(vin)
+let trim_iout_high = {$trim_plot}.i(vsense)
 
 * CODE AND PINS
-setplot const
-let trim_g0 = ($trim_iout_low - $trim_iout_high) / ($trim_vin_high - $trim_vin_low)
+let trim_g0 = (trim_iout_low - trim_iout_high) / (trim_vin_high - trim_vin_low)
 let trim_ratio = 0.40625e-3 / trim_g0
-if trim_ratio < 0.8125
+* a part-per-billion allowance at the range ends, as in the solver
+if trim_ratio < 0.8125 * (1 - 1e-9)
   echo "trim refused: resistance below the trimmable range"
   quit 1
 end
-if trim_ratio > 1.2
+if trim_ratio > 1.2 * (1 + 1e-9)
   echo "trim refused: resistance above the trimmable range"
   quit 1
 end
-if $trim_iout_high < 0.1e-3
+if trim_iout_high < 0.1e-3
   echo "trim refused: the 1.5 V reading clipped"
   quit 1
 end

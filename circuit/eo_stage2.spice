@@ -20,7 +20,7 @@ XMN2 v2 v2r vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=4
 * Cm2 is large for an NMC design. It damps the pair that stage 3 and the
 * common-gate gate form near 300 MHz, which the gain margin needs more than
 * the bandwidth does.
-XCM1 v1 v3 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 ; 1.5 pF, loop unity gain near 45 MHz
+XCM1 v1 v3 sky130_fd_pr__cap_mim_m3_1 w=27.4 l=27.4 ; 1.5 pF, loop unity gain 32 to 43 MHz
 XCM2 v2 v3 sky130_fd_pr__cap_mim_m3_1 w=19 l=19 ; 0.72 pF
 
 Cw_tail tail vss 8f ; wire-load estimate

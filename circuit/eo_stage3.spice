@@ -12,7 +12,7 @@ XMf vss v2 f2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd
 XMfr vss v2r f2r vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * INPUT PAIR
-* gm3 is about 3.5 mS a side. The loop gain that the Miller capacitors feed
+* gm3 is about 3.9 mS a side. The loop gain that the Miller capacitors feed
 * past the amplifier above 200 MHz falls as gm1 / gm3, so gm3 sets the gain
 * margin.
 XMn v3 f2 tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.3 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 ; weak inversion, 200 uA a side

@@ -30,5 +30,6 @@ Simulator and kit
 
 * **Model bins follow total width without the kit's compatibility mode.** Without ``ngbehavior=hsa``, ngspice picked bins by total W, so a 4 um, nf = 2 device gave a fatal negative Pclm and finger count changed the current per finger. Sign-off runs set the mode, and the project's ``.spiceinit`` sets it for the block testbenches.
 * **mult on a kit resistor did not put units in parallel.** Every resistor unit is its own instance, which also gives each its own mismatch draw.
-* **Vectors lost between operating points.** ngspice keeps a let vector in the plot of its analysis, so a reading taken at one op is gone after the next. The trim step keeps its readings in shell variables and computes in the const plot.
+* **Vectors lost between operating points.** ngspice keeps a let vector in the plot of its analysis, so a reading taken at one op is gone after the next. The trim step copies each reading into the const plot as ``{$curplot}.v(vin)``.
+* **Trim step in the decks refused parts at the range ends.** Readings passed through shell variables keep six digits, so a ratio of exactly 1.20 read 1.20001 and the deck refused a part that the solver trims. tests/test_trim_at_corner.py runs the step against an ideal macro and found it. The readings now stay vectors, and the range check has the solver's part-per-billion allowance.
 * **``setplot noise1`` failed in the noise bench.** The plot number counts every analysis of the run, so after the trim operating points the noise plot has another name. The bench reads the current plot instead.

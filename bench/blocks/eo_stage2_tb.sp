@@ -23,12 +23,12 @@ X1 vdd1 0 vg vref v1 v1r pb eo_stage1
 X2 vdd2 0 v1 v1r v2 v2r v3 pb eo_stage2
 
 * STAGE 3 FOLLOWER STAND-INS
-XF1 0 v2 f1 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=4
-+ ad=4.35 as=6.525 pd=31.16 ps=46.74
+XF1 0 v2 f1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
 If1 vdd f1 80u
 Cf1 f1 0 50f
-XF2 0 v2r f2 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=4
-+ ad=4.35 as=6.525 pd=31.16 ps=46.74
+XF2 0 v2r f2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
 If2 vdd f2 80u
 Cf2 f2 0 50f
 

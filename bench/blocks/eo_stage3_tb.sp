@@ -38,7 +38,7 @@ Vout out 0 0.88
 Vvg vg 0 0.5
 Vnsink nsink 0 0
 Xload out vg v3 nsink vss eo_output
-Cmiller v3 0 0.86p
+Cmiller v3 0 2.22p
 
 Xdut vdd vss v2 v2r v3 pbf nb eo_stage3
 
