@@ -22,7 +22,7 @@ elastic-ohm is a trimmed 0.5 mS voltage-to-current converter hard macro on SKY13
 Every figure below comes from `signoff run signoff/elastic_ohm.toml` on the schematic, with junction areas and wire-load estimates but no extracted layout. The core is not drawn yet, so no row is signed off on an extracted netlist.
 
 <!-- results: begin -->
-Worst figure of each row at each corner, on the schematic, from `signoff run signoff/elastic_ohm.toml` at commit 57ff0f1 (the circuits of this table have not changed since).
+Worst figure of each row at each corner, on the schematic, from `signoff run signoff/elastic_ohm.toml` at commit 9b2a9c3.
 
 | Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
 |---|---|---|---|---|---|
