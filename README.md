@@ -66,7 +66,9 @@ The tester reads the output current with code 0 in force at 0.7 V and 1.5 V on t
 
 ## Working with the project
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt` (pytest for now, numpy and scipy once the error and noise model imports them), and the sign-off tool `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with its venv module, and the sign-off tool `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+Both commands below make their own Python environment in build/venv on first use, from `requirements.txt` (pytest for now, numpy and scipy once the error and noise model imports them), so a fresh clone needs nothing else.
 
 ```
 make sim CORNER=tt_1v80_27    # every bench at one corner, on the schematic
