@@ -5,7 +5,7 @@ loop: loop gain broken at the vgs sense pin of the core
 * The blocks of elastic_ohm are placed here one by one, as in elastic_ohm,
 * so that the sense pin can be driven apart from vg.
 Vinput vin_drive 0 dc {vin_dc}
-Xcore vdd 0 vg vgs vref out pb pbf nb nsink eo_core
+Xcore vdd 0 vg vgs vref out pb pbf nb nsink ibias eo_core
 Xbias vdd 0 ibias pb pbf nb nsink eo_bias
 Xrin vin vg trim0 trim1 trim2 trim3 trim4 0 eo_rin
 Cw_vg vg 0 20f
@@ -13,6 +13,7 @@ Cw_pb pb 0 15f
 Cw_pbf pbf 0 15f
 Cw_nb nb 0 15f
 Cw_nsink nsink 0 15f
+Cw_ibias ibias 0 15f
 .csparam bench_vin_dc = {vin_dc}
 
 * LOOP BREAK

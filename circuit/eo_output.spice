@@ -1,10 +1,10 @@
-.subckt eo_output out vg gate nsink vss
+.subckt eo_output out vg gate nsink nrep vss
 
 * COMMON GATE
-XMcg out gate vg vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18 ; wide for a low gate level at ss, short for speed
+XMcg out gate vg vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98 ; wide for gm at 0.2 mA, short for speed
 
 * SINK
-XMsink vg nsink sdeg vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.6 nf=70 ad=40.6 as=41.76 pd=300.3 ps=308.88 ; 35 replicas of two fingers, wide for headroom
+XMsink vg nsink sdeg vss sky130_fd_pr__nfet_01v8_lvt w=560 l=0.6 nf=140 ad=81.2 as=82.36 pd=600.6 ps=609.18 ; 70 replicas of two fingers at 5 uA a finger, wide for a low VDSAT
 
 * DEGENERATION
 * One instance per 10 kOhm unit so that every unit gets its own mismatch draw
@@ -44,6 +44,21 @@ XRs33 sdeg vss vss sky130_fd_pr__res_high_po_1p41 l=42.21
 XRs34 sdeg vss vss sky130_fd_pr__res_high_po_1p41 l=42.21
 XRs35 sdeg vss vss sky130_fd_pr__res_high_po_1p41 l=42.21
 
+* REPLICA
+* IBIAS flows into nrep and down through the shift units to the replica drain.
+* The shift drops the replica's VDS to 0.38 V against the sink's 0.30 V at tt
+* (eo_output block bench), where a plain diode would sit near 0.6 V.
+XMrep nrepd nrep nreps vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; two sink fingers, 10 uA
+XRrep1 nreps nrepm vss sky130_fd_pr__res_high_po_1p41 l=42.21 ; two sink units in series, 1:70 with the sink
+XRrep2 nrepm vss vss sky130_fd_pr__res_high_po_1p41 l=42.21
+XRsh1 nrep nrepx vss sky130_fd_pr__res_high_po_1p41 l=42.21 ; drain shift, 0.2 V
+XRsh2 nrepx nrepd vss sky130_fd_pr__res_high_po_1p41 l=42.21
+
+* WIRE LOAD
 Cw_sdeg sdeg vss 15f ; wire-load estimate
+Cw_nreps nreps vss 2f ; wire-load estimate
+Cw_nrepd nrepd vss 2f ; wire-load estimate
+Cw_nrepm nrepm vss 2f ; wire-load estimate
+Cw_nrepx nrepx vss 2f ; wire-load estimate
 
 .ends eo_output

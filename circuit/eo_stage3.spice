@@ -12,16 +12,16 @@ XMf vss v2 f2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd
 XMfr vss v2r f2r vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * INPUT PAIR
-* gm3 is about 3.9 mS a side. The loop gain that the Miller capacitors feed
+* gm3 is about 6 mS a side. The loop gain that the Miller capacitors feed
 * past the amplifier above 200 MHz falls as gm1 / gm3, so gm3 sets the gain
 * margin.
-XMn v3 f2 tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.3 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38 ; weak inversion, 200 uA a side
-XMnr d3 f2r tail vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.3 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XMtail tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=160 l=2 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18 ; forty nb units, 400 uA, l=2 for mirror accuracy
+XMn v3 f2 tail vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.3 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28 ; weak inversion, 300 uA a side
+XMnr d3 f2r tail vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.3 nf=30 ad=21.75 as=23.2 pd=158.7 ps=169.28
+XMtail tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=2 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.38 ; sixty nb units, 600 uA, l=2 for mirror accuracy, unit 8/2 for VDSAT at ff, 85 C, 1.62 V
 
 * MIRROR LOAD
-XMp v3 d3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.42 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 ; L trades gain against mirror pole
-XMpr d3 d3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.42 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XMp v3 d3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.42 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; L trades gain against mirror pole
+XMpr d3 d3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.42 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * WIRE LOAD
 Cw_f2 f2 vss 10f ; wire-load estimate

@@ -12,15 +12,23 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt_1v80_27", "ss_1v62_m40", "ff_1v98_85")
 BEGIN, END = "<!-- results: begin -->", "<!-- results: end -->"
+
+
+def limits():
+    project = tomllib.loads((ROOT / "signoff" / "elastic_ohm.toml").read_text())
+    return project, tomllib.loads((ROOT / project["include"]).read_text())
 
 
 def rows():
     """Spec rows in the order of the limits file, then the project's own."""
-    project = tomllib.loads((ROOT / "signoff" / "elastic_ohm.toml").read_text())
-    limits = tomllib.loads((ROOT / project["include"]).read_text())
-    return limits["spec"] + project.get("spec", [])
+    project, locked = limits()
+    return locked["spec"] + project.get("spec", [])
+
+
+def corners():
+    """Locked corners, in the order of the limits file."""
+    return tuple(corner["name"] for corner in limits()[1]["corner"])
 
 
 def worst(row, values):
@@ -43,6 +51,7 @@ def limit_text(row):
 
 
 def table(label, values_csv):
+    names = corners()
     figures = {}
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -51,14 +60,14 @@ def table(label, values_csv):
             corner = record["where"].split()[0]
             figures.setdefault((record["row"], corner), []).append(float(record["value"]))
     lines = [f"Worst figure of each row at each corner, on the schematic, from {label}.", "",
-             "| Row | Limit | Unit | " + " | ".join(CORNERS) + " |", "|---|---|---|" + "---|" * len(CORNERS)]
+             "| Row | Limit | Unit | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
     for row in rows():
         cells = []
-        for corner in CORNERS:
+        for corner in names:
             found = figures.get((row["name"], corner))
             if found:
                 cells.append(f"{worst(row, found):.4g}")
-            elif corner not in row.get("corners", CORNERS):
+            elif corner not in row.get("corners", names):
                 cells.append("not a corner of this row")
             else:
                 cells.append("not measured")

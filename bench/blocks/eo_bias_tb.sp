@@ -1,71 +1,42 @@
 eo_bias block bench
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../circuit/eo_bias.spice
+.include ../../circuit/eo_output.spice
 .temp 27
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 dc 1.8 pwl(0 0 10u 1.8)
 Vmeas vdd vdd_bias 0 ; eo_bias supply current
-Ibias 0 ibias dc 10u ac 1
-Rbias ibias 0 10meg noisy=0
+Ibias vdd ibias dc 10u ac 1 pwl(0 0 10u 10u) ; ramps with VDD
+Rbias vdd ibias 10meg noisy=0
 Emid mid 0 vdd 0 0.5 ; load drains at mid-supply
 
 X1 vdd_bias 0 ibias pb pbf nb nsink eo_bias
 
 * BIAS LINE LOADS
-XLPB mid pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=14 ad=8.12 as=9.28 pd=60.06 ps=68.64 ; 7 pb units
+XLPB mid pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 4 pb units
 XLPBF mid pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 ; 16 pbf units
-XLNB mid nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=160 l=2 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.18 ; 40 nb units
+XLNB mid nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=480 l=2 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.38 ; 60 nb units
 
 * MIRROR TEST UNITS
 XTPB tpb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Vtpb tpb mid 0
 XTPBF tpbf pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Vtpbf tpbf mid 0
-XTNB tnb nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTNB tnb nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Vtnb mid tnb 0
 
-* SINK STAND-IN
-Vsd sink_d 0 0.5 ; virtual ground level
-XMS sink_d nsink sink_s 0 sky130_fd_pr__nfet_01v8_lvt w=280 l=0.6 nf=70 ad=40.6 as=41.76 pd=300.3 ps=308.88
-XRS1 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS2 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS3 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS4 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS5 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS6 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS7 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS8 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS9 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS10 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS11 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS12 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS13 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS14 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS15 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS16 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS17 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS18 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS19 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS20 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS21 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS22 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS23 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS24 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS25 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS26 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS27 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS28 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS29 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS30 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS31 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS32 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS33 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS34 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
-XRS35 sink_s 0 0 sky130_fd_pr__res_high_po_1p41 l=42.215
+* SINK AND REPLICA
+* eo_output holds the replica that takes the bias current, so the block is
+* placed whole, with its common-gate gate held and vg at the virtual ground.
+Vsd vg 0 0.5 ; virtual ground level
+Vgate gate 0 0 ; common-gate device held off, so Vsd carries the sink alone
+Vout out 0 0.9
+Xout out vg gate nsink ibias 0 eo_output
 
 .control
 set num_threads=1
+set ng_nomodcheck ; as the kit's own ngspice init, some lvt bins fail the BSIM4 parameter check
 
 * OPERATING POINT
 op
@@ -98,7 +69,7 @@ set nsink_noise_nv = $&vn_nsink
 
 * FILTER CORNER
 ac dec 50 100 10meg
-let filter_gain = mag(v(nsink) / v(x1.nrep))
+let filter_gain = mag(v(nsink) / v(ibias))
 meas ac f_corner when filter_gain=0.70711 fall=1
 let f_corner_khz = 1e-3 * f_corner
 set filter_corner_khz = $&f_corner_khz

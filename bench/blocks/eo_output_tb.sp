@@ -6,7 +6,7 @@ eo_output block bench
 Vss vss 0 0
 Vvin vin 0 1.0 ac 0
 Vref vref 0 0.5
-Vnsink nsink 0 0.9
+Vrail rail 0 1.8
 Vadc adc 0 0.9
 
 * INPUT RESISTOR AND ADC LOAD
@@ -15,24 +15,23 @@ Rin vin vg 2k noisy=0
 Rload out adc 100 noisy=0
 Cload out 0 0.5p
 
+* REPLICA FEED
+* The bias current enters the replica as in the macro, and a plain link
+* stands in for the sink-gate filter, which carries no DC current.
+Ibias rail nrep 10u
+Rlink nrep nsink 1 noisy=0
+
 * GATE DRIVE
 * The high-gain amplifier holds vg at vref. Its gain is set to zero for the open-loop run.
 Egate gdrv 0 vref vg 1e4
 Vgate gate gdrv 0 ac 0
 Itest 0 vg 0 ac 0
 
-Xdut out vg gate nsink vss eo_output
+Xdut out vg gate nsink nrep vss eo_output
 
 .control
 set num_threads=1
-
-* SINK BIAS
-* Find the nsink level for 0.7 mA at VIN = 1.0 V, then hold it for every input.
-dc Vnsink 0.7 1.1 1m
-let isink = (0.9 - v(out))/100 + (v(vin) - v(vg))/2k
-meas dc vnsink_set when isink=0.7m
-alter Vnsink dc = $&vnsink_set
-destroy all
+set ng_nomodcheck ; as the kit's own ngspice init, some lvt bins fail the BSIM4 parameter check
 
 foreach vmv 500 1000 1500
   let vin_dc = $vmv/1000
@@ -51,6 +50,8 @@ foreach vmv 500 1000 1500
   let gmb = @m.xdut.xmcg.msky130_fd_pr__nfet_01v8_lvt[gmbs]
   let rsrc = 1/(gm + gmb)
   let isink = @m.xdut.xmsink.msky130_fd_pr__nfet_01v8_lvt[id]
+  let vds_sink = @m.xdut.xmsink.msky130_fd_pr__nfet_01v8_lvt[vds]
+  let vds_replica = @m.xdut.xmrep.msky130_fd_pr__nfet_01v8_lvt[vds]
   let hr_cg = @m.xdut.xmcg.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmcg.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   let hr_sink = @m.xdut.xmsink.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmsink.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   compose hr values $&hr_cg $&hr_sink
@@ -62,6 +63,8 @@ foreach vmv 500 1000 1500
   echo "gmb_cg_vin$vmv = $&gmb"
   echo "rsrc_cg_vin$vmv = $&rsrc"
   echo "isink_vin$vmv = $&isink"
+  echo "vds_sink_vin$vmv = $&vds_sink"
+  echo "vds_replica_vin$vmv = $&vds_replica"
   echo "headroom_cg_vin$vmv = $&hr_cg"
   echo "headroom_sink_vin$vmv = $&hr_sink"
   echo "headroom_min_vin$vmv = $&hr_min"

@@ -12,7 +12,7 @@ Vss vss 0 0
 Ipbf pbf 0 10u
 XMdp pbf pbf vddb vddb sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Inb vddb nb 10u
-XMdn nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMdn nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * INPUT DRIVE
 * The inductors close a slow loop that trims the differential input until the
@@ -37,13 +37,14 @@ Cn acn v2r 1
 Vout out 0 0.88
 Vvg vg 0 0.5
 Vnsink nsink 0 0
-Xload out vg v3 nsink vss eo_output
-Cmiller v3 0 2.22p
+Xload out vg v3 nsink nsink vss eo_output
+Cmiller v3 0 2.0p
 
 Xdut vdd vss v2 v2r v3 pbf nb eo_stage3
 
 .control
 set num_threads=1
+set ng_nomodcheck ; as the kit's own ngspice init, some lvt bins fail the BSIM4 parameter check
 
 * LOAD CURRENT SWEEP
 * The last pass leaves the 0.45 mA point for the small-signal run.
