@@ -46,7 +46,7 @@ XRs35 sdeg vss vss sky130_fd_pr__res_high_po_1p41 l=42.21
 
 * REPLICA
 * IBIAS flows into nrep and down through the shift units to the replica drain.
-* The shift drops the replica's VDS to 0.38 V against the sink's 0.30 V at tt
+* The shift drops the replica's VDS to 0.39 V against the sink's 0.30 V at tt
 * (eo_output block bench), where a plain diode would sit near 0.6 V.
 XMrep nrepd nrep nreps vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.6 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; two sink fingers, 10 uA
 XRrep1 nreps nrepm vss sky130_fd_pr__res_high_po_1p41 l=42.21 ; two sink units in series, 1:70 with the sink

@@ -36,7 +36,6 @@ Xout out vg gate nsink ibias 0 eo_output
 
 .control
 set num_threads=1
-set ng_nomodcheck ; as the kit's own ngspice init, some lvt bins fail the BSIM4 parameter check
 
 * OPERATING POINT
 op

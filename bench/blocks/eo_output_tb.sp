@@ -31,7 +31,6 @@ Xdut out vg gate nsink nrep vss eo_output
 
 .control
 set num_threads=1
-set ng_nomodcheck ; as the kit's own ngspice init, some lvt bins fail the BSIM4 parameter check
 
 foreach vmv 500 1000 1500
   let vin_dc = $vmv/1000

@@ -76,7 +76,6 @@ X16 vin vg16 t16_0 t16_1 t16_2 t16_3 t16_4 0 eo_rin
 
 .control
 set num_threads=1
-set ng_nomodcheck ; as the kit's own ngspice init, some lvt bins fail the BSIM4 parameter check
 dc vin 0.7 1.5 0.8
 
 * CONDUCTANCE PER CODE

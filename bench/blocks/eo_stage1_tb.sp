@@ -30,7 +30,6 @@ Cm1 v1 v3 0.5p
 
 .control
 set num_threads=1
-set ng_nomodcheck ; as the kit's own ngspice init, some lvt bins fail the BSIM4 parameter check
 
 * OPERATING POINT
 op

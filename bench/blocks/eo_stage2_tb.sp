@@ -34,7 +34,6 @@ Cf2 f2 0 50f
 
 .control
 set num_threads=1
-set ng_nomodcheck ; as the kit's own ngspice init, some lvt bins fail the BSIM4 parameter check
 
 * OPERATING POINT
 op

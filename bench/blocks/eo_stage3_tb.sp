@@ -44,7 +44,6 @@ Xdut vdd vss v2 v2r v3 pbf nb eo_stage3
 
 .control
 set num_threads=1
-set ng_nomodcheck ; as the kit's own ngspice init, some lvt bins fail the BSIM4 parameter check
 
 * LOAD CURRENT SWEEP
 * The last pass leaves the 0.45 mA point for the small-signal run.
