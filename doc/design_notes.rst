@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each note is a failure met while building the first cut, with its cause and the fix. Figures are from the block testbenches in bench/blocks/ or from ``signoff sim`` of one bench at one corner, as named.
+Each note is a failure met while building the design, with its cause and the fix. Figures are from the block testbenches in bench/blocks/ or from ``signoff sim`` of one bench at one corner, as named. The notes on the first cut come first. Some of its sizes were changed later, as the notes on five corners and mismatch say.
 
 Loop compensation
 -----------------
@@ -33,3 +33,14 @@ Simulator and kit
 * **Vectors lost between operating points.** ngspice keeps a let vector in the plot of its analysis, so a reading taken at one op is gone after the next. The trim step copies each reading into the const plot as ``{$curplot}.v(vin)``.
 * **Trim step in the decks refused parts at the range ends.** Readings passed through shell variables keep six digits, so a ratio of exactly 1.20 read 1.20001 and the deck refused a part that the solver trims. tests/test_trim_at_corner.py runs the step against an ideal macro and found it. The readings now stay vectors, and the range check has the solver's part-per-billion allowance.
 * **``setplot noise1`` failed in the noise bench.** The plot number counts every analysis of the run, so after the trim operating points the noise plot has another name. The bench reads the current plot instead.
+
+Five corners and mismatch
+-------------------------
+
+* **Z_vg of 5.4 Ohm and THD of -61.5 dB at ss_1v62_85.** The loop gain at 1 MHz was 26 to 27 dB, and THD at that corner fell by 20 dB a decade from -85 dB at 100 kHz (``signoff sim`` of thd with fin = 100 kHz), so it was set by the loop gain and not by the resistor. The loop gain at 1 MHz follows gm1 / Cm1, so Cm1 went to 0.75 pF, with stage 2 at one pb unit (10 uA) and the common-gate device at 300 um. That gave 2.99 Ohm and -65.0 dB at ff_1v62_85_rhigh, too close to the -65 dB aim, so Cm1 went on to 0.5 pF. Z_vg is now 1.4 to 2.35 Ohm and THD -66.6 to -71.5 dB over the five corners (sign-off run at commit 6b78f1f).
+* **A larger gm2 cost phase margin.** With Cm1 at 0.6 pF, stage 2 at 20 uA moved the loop crossing at ff_1v98_85 from 36 to 48 MHz and the phase margin from 54 to 44.5 degrees (``signoff sim`` of loop). The crossing moves up towards the stage-3 and follower poles. Stage 2 stays at 10 uA, and Cm2 went from 0.72 pF to 0.9, 1.2 and 1.5 pF, which gave 54, 58.6 and 57.1 degrees at ff_1v98_85 (the last with Cm1 at 0.5 pF) at a cost of 0.2 to 0.4 dB of THD at ss_1v62_85.
+* **Stage 3 raised to 600 uA.** With Cm1 at 0.6 pF and Cm2 at 0.9 pF, the phase margin at ff_1v98_85 was 54.2 degrees at 400 uA, and 600 uA gave 55.4 degrees and a gain margin of 13.8 dB with the same capacitors. The supply current is 0.87 mA at tt against 1.1 mA.
+* **Sink current 0.69 to 0.80 mA.** The bench current reached the sink through the nb, pb and replica mirrors, each with unequal drain voltages, and the replica sat in eo_bias. IBIAS now flows straight into a two-finger replica in eo_output, next to the 140 sink fingers. The replica's source has two 10 kOhm units in series against the sink's 35 in parallel (1:70), and two more units shift its drain down, so it runs at VDS = 0.39 V against 0.30 V for the sink (eo_output block bench). The idle current is 0.701 to 0.706 mA over the five corners without mismatch, and 0.690 to 0.723 mA with 30 samples at each corner (sigma 6 to 7.4 uA).
+* **VDD sensitivity of the idle current.** The idle bench reads -37 dB input-referred at DC at every corner (``signoff sim`` of idle, no mismatch). It comes from the bench's bias source, whose 10 MOhm to VDD adds 0.1 uA/V to IBIAS, or 7 uA/V at the output. With that resistor removed from the deck (one run at tt_1v80_27 outside sign-off) the DC figure is -81 dB, and the idle current falls from 0.704 to 0.697 mA. At 1 MHz the figure is -53.8 to -55.2 dB over the five corners (``signoff sim`` of idle, no mismatch).
+* **Stage-3 tail at 0.114 V of headroom at ff_1v62_85_rhigh.** The nb unit was 4 um at L = 2 um. It is now 8 um at L = 2 um, so the tail runs at a lower VDSAT for the same current. The smallest margin is now 0.157 V, on a stage-1 input device at that corner.
+* **Slower settling and recovery with stage 2 at 10 uA.** Step settling at 1.5 V input rose to 19 to 25 ns against the 30 ns row, and recovery from an input at VDD to 137 ns at ff_1v98_85, because stage 2 slews 1.5 pF at about 7 V/us. Both rows still hold.

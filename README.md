@@ -14,7 +14,7 @@ elastic-ohm is a trimmed 0.5 mS voltage-to-current converter hard macro on SKY13
  OUT (to the ADC) -------------------------- drain [ common-gate NMOS ] source
                                                                         |
                                       sink 0.7 mA, degenerated  <------+
- IBIAS 10 uA --> [ eo_bias: mirrors, 1.2 MOhm / 25 pF sink-gate filter ]
+ IBIAS 10 uA --> sink replica (1:70, beside the sink) --> [ eo_bias: replica copies, 1.2 MOhm / 25 pF sink-gate filter ]
 ```
 
 ## Results
@@ -22,31 +22,52 @@ elastic-ohm is a trimmed 0.5 mS voltage-to-current converter hard macro on SKY13
 Every figure below comes from `signoff run signoff/elastic_ohm.toml` on the schematic, with junction areas and wire-load estimates but no extracted layout. The core is not drawn yet, so no row is signed off on an extracted netlist.
 
 <!-- results: begin -->
-Worst figure of each row at each corner, on the schematic, from `signoff run signoff/elastic_ohm.toml` at commit 9b2a9c3.
+Worst figure of each row at each corner, on the schematic, from `signoff run signoff/elastic_ohm.toml` at commit 6b78f1f.
 
-| Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 |
-|---|---|---|---|---|---|
-| function_typical | 0.49 to 0.51 | mS | 0.4997 | not a corner of this row | not a corner of this row |
-| function | 0.49 to 0.51 | mS | 0.4997 | 0.5005 | 0.4997 |
-| noise | <= 30 | nV/rtHz | 21.2 | 18.02 | 24.13 |
-| thd | <= -60 | dB | -65.85 | -64.43 | -67.08 |
-| bandwidth | >= 50 | MHz | 852.6 | 899.7 | 891.5 |
-| zvg | <= 4 | Ohm | 3.621 | 3.626 | 3.5 |
-| phase_margin | >= 50 | deg | 77.67 | 81.77 | 71.64 |
-| gm_trimmed | <= 1 | % | 0.3004 | 0.2302 | 0.3257 |
-| supply_current | <= 1.1 | mA | 0.6928 | not a corner of this row | not a corner of this row |
-| model_noise | <= 1.5 | dB | not measured | not measured | not measured |
-| gm_untrimmed (stretch) | reported | % | 0.3004 | 9.195 | 12.77 |
-| thd_10mhz (stretch) | <= -45 | dB | -49.83 | -48.54 | -50.7 |
-| gm_drift (stretch) | <= 2 | % | 3.184 | 3.19 | 3.176 |
-| gain_margin | >= 10 | dB | 13.09 | 14.76 | 11.22 |
-| step_settling | <= 30 | ns | 14.29 | 15.91 | 13.26 |
-| headroom | >= 0.15 | V | 0.1731 | 0.1763 | 0.1627 |
-| recovery | <= 1000 | ns | 3.634 | 2.949 | 4.574 |
-| recovery_low | <= 1000 | ns | 2.43 | 3.039 | 1.492 |
+| Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh |
+|---|---|---|---|---|---|---|---|
+| function_typical | 0.49 to 0.51 | mS | 0.4998 | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row |
+| function | 0.49 to 0.51 | mS | 0.4998 | 0.5006 | 0.4998 | 0.4977 | 0.5007 |
+| noise | <= 30 | nV/rtHz | 21.3 | 18.17 | 24.09 | 23.12 | 23.03 |
+| thd | <= -60 | dB | -70.35 | -71.48 | -69.53 | -67.2 | -66.61 |
+| bandwidth | >= 50 | MHz | 839.5 | 927.1 | 791 | 729.8 | 722.7 |
+| zvg | <= 4 | Ohm | 1.511 | 1.361 | 1.625 | 2.192 | 2.345 |
+| phase_margin | >= 50 | deg | 61.45 | 63.82 | 57.15 | 64.25 | 64.49 |
+| gm_trimmed | <= 1 | % | 0.2564 | 0.3406 | 0.2393 | 0.7051 | 0.3507 |
+| supply_current | <= 1.1 | mA | 0.8669 | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row |
+| model_noise | <= 1.5 | dB | not measured | not measured | not measured | not measured | not measured |
+| gm_untrimmed (stretch) | reported | % | 0.2564 | 9.158 | 12.88 | 14.51 | 15.81 |
+| thd_10mhz (stretch) | <= -45 | dB | -45.08 | -46.13 | -44.32 | -43.18 | -42.8 |
+| gm_drift (stretch) | <= 2 | % | 3.184 | 3.19 | 3.177 | 3.19 | 3.187 |
+| gain_margin | >= 10 | dB | 15.85 | 17.71 | 13.95 | 15.27 | 14.98 |
+| step_settling | <= 30 | ns | 19.34 | 7.075 | 19.23 | 25.41 | 25.09 |
+| headroom | >= 0.15 | V | 0.2125 | 0.1788 | 0.1715 | 0.1619 | 0.1568 |
+| recovery | <= 1000 | ns | 19.16 | 2.195 | 136.6 | 2.997 | 3.208 |
+| recovery_low | <= 1000 | ns | 2.131 | 2.467 | 1.569 | 2.738 | 2.804 |
+| idle_current | 0.665 to 0.735 | mA | 0.7198 | 0.7163 | 0.7234 | 0.7174 | 0.7169 |
+| thd_mismatch | <= -60 | dB | not a corner of this row | not a corner of this row | not a corner of this row | -66.39 | not a corner of this row |
+| phase_margin_mismatch | >= 50 | deg | not a corner of this row | not a corner of this row | 56.6 | not a corner of this row | not a corner of this row |
+| gain_margin_mismatch | >= 10 | dB | not a corner of this row | not a corner of this row | 13.51 | not a corner of this row | not a corner of this row |
 <!-- results: end -->
 
-The table is written by `tools/results_table.py` from the run's `spec/values.csv`. Rows below the model row are the project's own: gain margin, step settling, headroom and recovery.
+The table is written by `tools/results_table.py` from the run's `spec/values.csv`. Rows below the stretch rows are the project's own: gain margin, step settling, headroom, recovery, the idle current, and three rows that repeat thd, phase_margin and gain_margin with 30 mismatch samples at the corner where each is worst.
+
+Spread over 30 mismatch samples in the same run:
+
+| Row | Corner | Lowest | Highest | Sigma |
+|---|---|---|---|---|
+| idle_current (mA) | tt_1v80_27 | 0.692 | 0.720 | 0.0069 |
+| idle_current (mA) | ss_1v62_m40 | 0.690 | 0.716 | 0.0066 |
+| idle_current (mA) | ff_1v98_85 | 0.694 | 0.723 | 0.0074 |
+| idle_current (mA) | ss_1v62_85 | 0.693 | 0.717 | 0.0061 |
+| idle_current (mA) | ff_1v62_85_rhigh | 0.693 | 0.717 | 0.0060 |
+| thd_mismatch (dB) | ss_1v62_85 | -68.0 | -66.4 | 0.45 |
+| phase_margin_mismatch (deg) | ff_1v98_85 | 56.6 | 57.8 | 0.30 |
+| gain_margin_mismatch (dB) | ff_1v98_85 | 13.5 | 14.4 | 0.22 |
+
+The idle bench also prints the output current's sensitivity to VDD, referred to the input over 0.5 mS. Over every corner and sample of the same run it is -36.9 to -37.4 dB at DC, which is the bench's bias source (10 MOhm to VDD, 7 uA/V at the output), and -53.6 to -55.4 dB at 1 MHz. doc/design_notes.rst gives the figure without that source.
+
+`make crossings` runs the op, zvg and loop benches at 36 crossings of process, temperature, supply and passives (under five minutes on 8 cores; not part of CI). Its last run, at commit 6b78f1f, is in doc/crossings.rst: every crossing meets the headroom, zvg and margin rows, and the trim codes run from 1 to 30.
 
 ## Pins
 
