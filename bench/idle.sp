@@ -17,7 +17,7 @@ op
 * A failed operating point falls back to a short transient, which leaves the
 * sink-gate filter uncharged. A true operating point has no current in the
 * filter and vg at vref.
-let filter_drop = abs(v(xdut.nsink) - v(ibias))
+let filter_drop = abs(v(xdut.xs.nsink) - v(ibias))
 let vg_error = abs(v(xdut.vg) - bench_vref)
 if filter_drop > 1e-4
   echo "idle: no DC operating point, the sink-gate filter still carries current"

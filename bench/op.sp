@@ -16,7 +16,7 @@ alter vinput dc = bench_vin_dc
 op
 show m : vds vdsat id gm > op_devices.txt
 let vg_v = v(xd.vg)
-let v3_v = v(xd.xcore.v3)
+let v3_v = v(xd.xs.xc.v3)
 let out_v = v(out)
 echo "vg_v = $&vg_v"
 echo "v3_v = $&v3_v"

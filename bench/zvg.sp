@@ -1,19 +1,10 @@
 zvg: virtual-ground impedance at 1 MHz from a current injected into vg
 .include fixture.spice
 .include ../circuit/eo_core.spice
+.include ../circuit/elastic_ohm.spice
 
-* The blocks of elastic_ohm are placed here one by one, so that the bench
-* can reach vg.
 Vinput vin_drive 0 dc {vin_dc}
-Xcore vdd 0 vg vg vref out pb pbf nb nsink ibias eo_core
-Xbias vdd 0 ibias pb pbf nb nsink eo_bias
-Xrin vin vg trim0 trim1 trim2 trim3 trim4 0 eo_rin
-Cw_vg vg 0 20f
-Cw_pb pb 0 15f
-Cw_pbf pbf 0 15f
-Cw_nb nb 0 15f
-Cw_nsink nsink 0 15f
-Cw_ibias ibias 0 15f
+Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 vg vg elastic_ohm_vgs
 Iinject 0 vg dc 0 ac 1
 .csparam bench_vin_dc = {vin_dc}
 
