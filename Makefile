@@ -4,11 +4,14 @@ BENCHES := function trim drift noise thd ac zvg loop step supply op recovery idl
 BLOCKS := eo_stage1 eo_stage2 eo_stage3 eo_output eo_bias eo_rin
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
+PDK_ROOT ?= /opt/pdk
+LAYOUT := build/layout
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # The command benches call python3, so the environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim blocks check test signoff pending crossings pex layout model datasheet sweep
+.PHONY: sim pex blocks check test signoff pending crossings results layout layout-png model datasheet sweep
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt
@@ -17,13 +20,36 @@ $(VENV)/ready: requirements.txt
 	@touch $@
 
 # DESIGN RUNS
+# sim runs the schematic of every block, pex the extracted core with the
+# other blocks on their schematics.
+define run_benches
+@missed=""; \
+for bench in $(BENCHES); do \
+  echo "== $$bench at $(CORNER)"; \
+  signoff sim $(CONFIG) $$bench --corner $(CORNER) $(1) --samples 0 || missed="$$missed $$bench"; \
+done; \
+if [ -n "$$missed" ]; then echo "make $@: a row missed or a run failed in:$$missed" >&2; exit 1; fi
+endef
+
 sim: $(VENV)/ready
-	@missed=""; \
-	for bench in $(BENCHES); do \
-	  echo "== $$bench at $(CORNER)"; \
-	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --schematic --samples 0 || missed="$$missed $$bench"; \
-	done; \
-	if [ -n "$$missed" ]; then echo "make sim: a row missed or a run failed in:$$missed" >&2; exit 1; fi
+	$(call run_benches,--schematic)
+
+pex: $(VENV)/ready layout
+	$(call run_benches,)
+
+# LAYOUT
+# Magic draws the core from layout/eo_core.tcl into build/layout.
+layout: $(LAYOUT)/eo_core.mag
+
+# Magic reads a cell from disk when it loads it, so every build starts in an
+# empty folder.
+$(LAYOUT)/eo_core.mag: layout/eo_core.tcl
+	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
+	@cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/eo_core.tcl < /dev/null > magic.log 2>&1; \
+	grep -q "^layout: done" magic.log || { tail -20 magic.log; rm -f eo_core.mag; echo "make layout: Magic stopped; see $(LAYOUT)/magic.log" >&2; exit 1; }
+
+layout-png: layout
+	klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT)/eo_core.gds -rd png=doc/eo_core_layout.png
 
 blocks:
 	@mkdir -p build/blocks
@@ -39,7 +65,7 @@ check: test signoff pending
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -49,13 +75,19 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# PARTS NOT BUILT YET
-pex layout:
-	@echo "make $@: the core (eo_core) is not drawn yet, so there is no layout to extract; see signoff/pending" >&2
-	@exit 1
+# RESULTS TABLE
+# Not part of make check. It runs every row once more with eo_core on its
+# schematic (about two minutes), then writes the README table from that run
+# and the last signoff run of signoff/elastic_ohm.toml on the extracted core.
+results: $(VENV)/ready layout
+	$(PYTHON) tools/schematic_config.py
+	@signoff run build/schematic/elastic_ohm_schematic.toml; status=$$?; \
+	$(PYTHON) tools/results_table.py "signoff run at commit $$(git rev-parse --short HEAD)" \
+	  build/signoff/elastic_ohm_schematic/spec/values.csv build/signoff/elastic_ohm/spec/values.csv; \
+	exit $$status
 
 # CORNER CROSSINGS
-# Not part of make check. It takes about ten minutes and rewrites doc/crossings.rst.
+# Not part of make check. It takes under five minutes on 8 cores and rewrites doc/crossings.rst.
 crossings: $(VENV)/ready
 	$(PYTHON) tools/crossings.py "make crossings at commit $$(git rev-parse --short HEAD)"
 

@@ -1,6 +1,5 @@
 ac: output current over the voltage at the vin pin
 .include fixture.spice
-.include ../circuit/eo_core.spice
 .include ../circuit/elastic_ohm.spice
 
 Vinput vin_drive 0 dc {vin_dc} ac 1

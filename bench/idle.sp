@@ -1,6 +1,5 @@
 idle: output current at VIN = VREF and its sensitivity to VDD
 .include fixture.spice
-.include ../circuit/eo_core.spice
 .include ../circuit/elastic_ohm.spice
 
 Vinput vin_drive 0 dc {vref}

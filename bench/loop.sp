@@ -1,6 +1,5 @@
 loop: loop gain broken at the vgs sense pin of the core
 .include fixture.spice
-.include ../circuit/eo_core.spice
 .include ../circuit/elastic_ohm.spice
 
 Vinput vin_drive 0 dc {vin_dc}

@@ -1,6 +1,5 @@
 noise: output current noise at 1 MHz, referred to the input over 0.5 mS
 .include fixture.spice
-.include ../circuit/eo_core.spice
 .include ../circuit/elastic_ohm.spice
 
 Vinput vin_drive 0 dc {vin_dc} ac 1

@@ -1,6 +1,5 @@
 op: operating point of every transistor, trimmed at the corner
 .include fixture.spice
-.include ../circuit/eo_core.spice
 .include ../circuit/elastic_ohm.spice
 
 * A one-letter instance keeps the device paths short, because ngspice

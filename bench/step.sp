@@ -1,6 +1,5 @@
 step: small input step with fast edges, to show that the loop settles
 .include fixture.spice
-.include ../circuit/eo_core.spice
 .include ../circuit/elastic_ohm.spice
 
 * A 10 mV step with 0.1 ns edges excites every pole of the loop, so a

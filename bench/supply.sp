@@ -1,6 +1,5 @@
 supply: VDD current after a power-up ramp, with the input and reference present
 .include fixture.spice
-.include ../circuit/eo_core.spice
 .include ../circuit/elastic_ohm.spice
 
 Vinput vin_drive 0 dc {vin_dc}

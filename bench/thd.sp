@@ -1,6 +1,5 @@
 thd: output current harmonics for a sine at the vin pin
 .include fixture.spice
-.include ../circuit/eo_core.spice
 .include ../circuit/elastic_ohm.spice
 
 Vinput vin_drive 0 dc {vin_dc} sin({vin_dc} {vin_pp / 2} {fin})

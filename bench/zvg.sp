@@ -1,6 +1,5 @@
 zvg: virtual-ground impedance at 1 MHz from a current injected into vg
 .include fixture.spice
-.include ../circuit/eo_core.spice
 .include ../circuit/elastic_ohm.spice
 
 Vinput vin_drive 0 dc {vin_dc}

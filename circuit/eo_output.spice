@@ -53,12 +53,4 @@ XRrep1 nreps nrepm vss sky130_fd_pr__res_high_po_1p41 l=42.21 ; two sink units i
 XRrep2 nrepm vss vss sky130_fd_pr__res_high_po_1p41 l=42.21
 XRsh1 nrep nrepx vss sky130_fd_pr__res_high_po_1p41 l=42.21 ; drain shift, 0.2 V
 XRsh2 nrepx nrepd vss sky130_fd_pr__res_high_po_1p41 l=42.21
-
-* WIRE LOAD
-Cw_sdeg sdeg vss 15f ; wire-load estimate
-Cw_nreps nreps vss 2f ; wire-load estimate
-Cw_nrepd nrepd vss 2f ; wire-load estimate
-Cw_nrepm nrepm vss 2f ; wire-load estimate
-Cw_nrepx nrepx vss 2f ; wire-load estimate
-
 .ends eo_output

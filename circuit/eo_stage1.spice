@@ -14,11 +14,8 @@ XMP2 v1 vref tail vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1.2 nf=30
 + ad=34.8 as=37.12 pd=248.7 ps=265.28 ; l=1.2 for gain, tail headroom at ss
 
 * MIRROR LOAD
-XMN1 v1r v1r vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=4 nf=2
-+ ad=1.015 as=2.03 pd=7.58 ps=15.16 ; long, low gm for noise
-XMN2 v1 v1r vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=4 nf=2
+XMN1 v1r v1r vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=3 nf=2
++ ad=1.015 as=2.03 pd=7.58 ps=15.16 ; low gm for noise, short enough for the mirror pole
+XMN2 v1 v1r vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=3 nf=2
 + ad=1.015 as=2.03 pd=7.58 ps=15.16 ; vgs sets v1 for stage 2
-
-Cw_tail tail vss 10f ; wire-load estimate
-
 .ends eo_stage1

@@ -22,11 +22,4 @@ XMtail tail nb vss vss sky130_fd_pr__nfet_01v8_lvt w=480 l=2 nf=120 ad=69.6 as=7
 * MIRROR LOAD
 XMp v3 d3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.42 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 ; L trades gain against mirror pole
 XMpr d3 d3 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.42 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-
-* WIRE LOAD
-Cw_f2 f2 vss 10f ; wire-load estimate
-Cw_f2r f2r vss 10f ; wire-load estimate
-Cw_tail tail vss 10f ; wire-load estimate
-Cw_d3 d3 vss 5f ; wire-load estimate
-
 .ends eo_stage3

@@ -1,7 +1,9 @@
 """Smallest VDS - VDSAT over the transistors of an ngspice 'show m' listing.
 
 Devices that work in triode on purpose (switches, MOS capacitors) are named
-on the command line with the reason, and are listed but not judged.
+on the command line with the reason, and are listed but not judged. A device
+whose drain is tied to its source with no current (a layout dummy) is not
+judged either, and the listing counts them.
 """
 
 import argparse
@@ -10,6 +12,8 @@ import sys
 from pathlib import Path
 
 FIELDS = ("vds", "vdsat", "id")
+TIED_VDS = 1e-6   # V
+TIED_ID = 1e-12   # A
 
 
 class ListingError(ValueError):
@@ -55,11 +59,16 @@ def parse(text):
     return devices
 
 
+def tied_off(fields):
+    """True for a device with its drain on its source and no current."""
+    return abs(fields["vds"]) < TIED_VDS and abs(fields["id"]) < TIED_ID
+
+
 def margins(devices, excluded=()):
-    """Margin of each judged device, largest first, and the excluded names."""
+    """Margin of each judged device, and the names left out by pattern or as tied off."""
     judged, skipped = {}, []
     for name, fields in devices.items():
-        if any(pattern in name for pattern in excluded):
+        if any(pattern in name for pattern in excluded) or tied_off(fields):
             skipped.append(name)
         else:
             judged[name] = abs(fields["vds"]) - abs(fields["vdsat"])
@@ -97,10 +106,12 @@ def main(argv=None):
     print(f"{'device':<28} {'vds':>8} {'vdsat':>8} {'margin':>8} {'id_ua':>9}")
     for name in sorted(devices):
         fields = devices[name]
-        margin = f"{judged[name]:8.3f}" if name in judged else "  triode"
+        margin = f"{judged[name]:8.3f}" if name in judged else "    none"
         print(f"{name:<28} {abs(fields['vds']):8.3f} {abs(fields['vdsat']):8.3f} {margin} {fields['id'] * 1e6:9.2f}")
     for pattern, reason in patterns.items():
         print(f"not judged, {pattern}: {reason}")
+    tied = [name for name in skipped if not any(pattern in name for pattern in patterns)]
+    print(f"not judged, {len(tied)} devices with the drain tied to the source and no current (dummies)")
     worst = min(judged, key=judged.get)
     print(f"smallest margin at {worst}")
     print(f"headroom_v = {judged[worst]:.4f}")

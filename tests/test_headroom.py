@@ -28,6 +28,32 @@ def test_margins_and_worst():
     assert min(judged, key=judged.get) == "m.xd.xcore.x4.xm1"
 
 
+DUMMY = """
+ BSIM4v5: Berkeley Short Channel IGFET Model-4
+     device m.xd.xc.x606 m.xd.xc.x12
+      model xd.xc.x606:plo xd.xc.x12:nlo
+        vds              0.000000              0.000500
+      vdsat             -0.300000              0.100000
+         id           0.0           2.0e-05
+"""
+
+
+def test_tied_off_dummy_is_not_judged():
+    judged, skipped = headroom.margins(headroom.parse(LISTING + DUMMY), ["xrin."])
+    assert "m.xd.xc.x606" in skipped and "m.xd.xc.x606" not in judged
+    assert judged["m.xd.xc.x12"] == pytest.approx(-0.0995)   # a live device near zero VDS is judged
+    assert min(judged, key=judged.get) == "m.xd.xc.x12"
+
+
+def test_command_counts_dummies(tmp_path, capsys):
+    path = tmp_path / "op.txt"
+    path.write_text(LISTING + DUMMY.replace("0.000500", "0.500000"))
+    assert headroom.main([str(path), "--exclude", "xrin.=trim switches, in triode"]) == 0
+    out = capsys.readouterr().out
+    assert "not judged, 1 devices with the drain tied to the source" in out
+    assert out.strip().endswith("headroom_v = 0.1800")
+
+
 def test_switch_is_worst_unless_excluded():
     judged, _ = headroom.margins(headroom.parse(LISTING))
     assert min(judged.values()) == pytest.approx(-0.048)

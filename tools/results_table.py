@@ -1,9 +1,10 @@
-"""Writes the results table of README.md from a signoff run's spec/values.csv.
+"""Writes the results table of README.md from two signoff runs' spec/values.csv.
 
-usage: python3 tools/results_table.py RUN_LABEL [VALUES_CSV]
+usage: python3 tools/results_table.py RUN_LABEL SCHEMATIC_VALUES_CSV EXTRACTED_VALUES_CSV
 
 The table goes between the results markers of README.md, with the worst
-figure of each row at each corner and the run label in its caption.
+figure of each row at each corner on the schematic and on the extracted
+core, the margin of the worst extracted figure, and the run label.
 """
 
 import csv
@@ -50,8 +51,8 @@ def limit_text(row):
     return "reported"
 
 
-def table(label, values_csv):
-    names = corners()
+def read_values(values_csv):
+    """Row and corner to the figures of one run's values.csv."""
     figures = {}
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -59,28 +60,52 @@ def table(label, values_csv):
                 continue
             corner = record["where"].split()[0]
             figures.setdefault((record["row"], corner), []).append(float(record["value"]))
-    lines = [f"Worst figure of each row at each corner, on the schematic, from {label}.", "",
-             "| Row | Limit | Unit | " + " | ".join(names) + " |", "|---|---|---|" + "---|" * len(names)]
+    return figures
+
+
+def margin(row, value):
+    """Distance from a worst figure to its limit, positive when the limit is met."""
+    distances = []
+    if "min" in row:
+        distances.append(value - row["min"])
+    if "max" in row:
+        distances.append(row["max"] - value)
+    return min(distances) if distances else None
+
+
+def table(label, schematic_csv, extracted_csv):
+    names = corners()
+    schematic, extracted = read_values(schematic_csv), read_values(extracted_csv)
+    lines = [f"Worst figure of each row at each corner, schematic / extracted core, from {label}. "
+             "The margin is that of the worst extracted figure to its limit.", "",
+             "| Row | Limit | Unit | " + " | ".join(names) + " | Margin |",
+             "|---|---|---|" + "---|" * (len(names) + 1)]
     for row in rows():
-        cells = []
+        cells, worst_extracted = [], []
         for corner in names:
-            found = figures.get((row["name"], corner))
-            if found:
-                cells.append(f"{worst(row, found):.4g}")
-            elif corner not in row.get("corners", names):
+            if corner not in row.get("corners", names):
                 cells.append("not a corner of this row")
-            else:
-                cells.append("not measured")
+                continue
+            pair = []
+            for figures in (schematic, extracted):
+                found = figures.get((row["name"], corner))
+                pair.append(f"{worst(row, found):.4g}" if found else "not measured")
+                if found and figures is extracted:
+                    worst_extracted.append(worst(row, found))
+            cells.append(" / ".join(pair))
+        distance = margin(row, worst(row, worst_extracted)) if worst_extracted else None
+        margin_text = f"{distance:.3g}" if distance is not None else "none"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells) + " |")
+        lines.append(f"| {name} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
+                     + f" | {margin_text} |")
     return "\n".join(lines)
 
 
 def main(argv):
-    if len(argv) not in (1, 2):
+    if len(argv) != 3:
         print(__doc__.strip().splitlines()[2], file=sys.stderr)
         return 2
-    values_csv = Path(argv[1]) if len(argv) == 2 else ROOT / "build/signoff/elastic_ohm/spec/values.csv"
+    schematic_csv, extracted_csv = Path(argv[1]), Path(argv[2])
     readme = ROOT / "README.md"
     text = readme.read_text()
     if BEGIN not in text or END not in text:
@@ -88,7 +113,7 @@ def main(argv):
         return 1
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    readme.write_text(f"{head}{BEGIN}\n{table(argv[0], values_csv)}\n{END}{tail}")
+    readme.write_text(f"{head}{BEGIN}\n{table(argv[0], schematic_csv, extracted_csv)}\n{END}{tail}")
     return 0
 
 

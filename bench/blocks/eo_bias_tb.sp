@@ -14,7 +14,7 @@ Emid mid 0 vdd 0 0.5 ; load drains at mid-supply
 X1 vdd_bias 0 ibias pb pbf nb nsink eo_bias
 
 * BIAS LINE LOADS
-XLPB mid pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; 4 pb units
+XLPB mid pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; 5 pb units
 XLPBF mid pbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86 ; 16 pbf units
 XLNB mid nb 0 0 sky130_fd_pr__nfet_01v8_lvt w=480 l=2 nf=120 ad=69.6 as=70.76 pd=514.8 ps=523.38 ; 60 nb units
 

@@ -19,11 +19,11 @@ X1 vdd1 0 vg vref v1 v1r pb eo_stage1
 
 * STAGE 2 INPUT STAND-IN
 * The stage 2 pair with an ideal tail, drains held at the v2 level, and Cm1 to an AC ground at v3.
-Itail2 vdd tail2 10u
-XS1 d2 v1 tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8
-+ ad=9.28 as=11.6 pd=66.32 ps=82.9
-XS2 d2 v1r tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8
-+ ad=9.28 as=11.6 pd=66.32 ps=82.9
+Itail2 vdd tail2 20u
+XS1 d2 v1 tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16
++ ad=18.56 as=20.88 pd=132.64 ps=149.22
+XS2 d2 v1r tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16
++ ad=18.56 as=20.88 pd=132.64 ps=149.22
 Vd2 d2 0 0.55
 Vv3 v3 0 1.2
 Cm1 v1 v3 0.5p
