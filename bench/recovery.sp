@@ -16,11 +16,13 @@ let band = 0.01 * abs(iout_rest)
 let deviation = abs(v(iout) - iout_rest)
 
 * RECOVERY TIMES
-* the last moment outside 1% of the resting current before each next step
-meas tran high_back when deviation = band fall=last from=3.01u to=6u
-meas tran low_back when deviation = band fall=last from=8.01u to=11u
-let recover_high_ns = (high_back - 3.01e-6) * 1e9
-let recover_low_ns = (low_back - 8.01e-6) * 1e9
+* The last moment outside 1% of the resting current, counted from the start
+* of the 10 ns edge back to the resting input. A recovery inside the edge is
+* still found, where a window opened at the edge's end would find nothing.
+meas tran high_back when deviation = band fall=last from=3u to=6u
+meas tran low_back when deviation = band fall=last from=8u to=11u
+let recover_high_ns = (high_back - 3e-6) * 1e9
+let recover_low_ns = (low_back - 8e-6) * 1e9
 echo "recover_high_ns = $&recover_high_ns"
 echo "recover_low_ns = $&recover_low_ns"
 .endc

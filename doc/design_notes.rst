@@ -44,3 +44,13 @@ Five corners and mismatch
 * **VDD sensitivity of the idle current.** The idle bench reads -37 dB input-referred at DC at every corner (``signoff sim`` of idle, no mismatch). It comes from the bench's bias source, whose 10 MOhm to VDD adds 0.1 uA/V to IBIAS, or 7 uA/V at the output. With that resistor removed from the deck (one run at tt_1v80_27 outside sign-off) the DC figure is -81 dB, and the idle current falls from 0.704 to 0.697 mA. At 1 MHz the figure is -53.8 to -55.2 dB over the five corners (``signoff sim`` of idle, no mismatch).
 * **Stage-3 tail at 0.114 V of headroom at ff_1v62_85_rhigh.** The nb unit was 4 um at L = 2 um. It is now 8 um at L = 2 um, so the tail runs at a lower VDSAT for the same current. The smallest margin is now 0.157 V, on a stage-1 input device at that corner.
 * **Slower settling and recovery with stage 2 at 10 uA.** Step settling at 1.5 V input rose to 19 to 25 ns against the 30 ns row, and recovery from an input at VDD to 137 ns at ff_1v98_85, because stage 2 slews 1.5 pF at about 7 V/us. Both rows still hold.
+
+Drawn core and extraction
+-------------------------
+
+* **Phase margin of 51.6 degrees on the first extracted core.** core_loop at ff_1v98_85 read 57.6 degrees on the schematic and 51.6 on the extracted core, and the step at 1.5 V input settled in 31.8 ns at ss_1v62_85 against the 30 ns row. Runs of the loop bench with 100 fF added to one node at a time (schematic, ff_1v98_85) showed that the mirror diode nodes cost most: 3 degrees per 100 fF on v1r and 4.7 on v2r, against under 0.5 on v3, vg and the follower nodes. Each stage drives the next from both drains, so the mirror pole is in half of the signal path. Extraction put about 120 fF on v1r and 80 fF on v2r. The stage-2 mirror went from 6/2 to 6/1 (two fingers of 3 um), the stage-1 mirror from 7/4 to 7/3, and the drain tracks of stages 1 and 2 from 2 um to 1 um tall.
+* **A slow tail in the step response.** After the first edge the output current overshot by 1 to 1.5% and fell back with a time constant near 15 ns, and a larger Cm2 made the tail slower. It is the stage-2 pole gm2 / Cm2. Stage 2 now runs at 20 uA, which halves the time constant. Note that the 1% settling time jumps by about 20 ns when the overshoot crosses 1%, so small changes read as large ones.
+* **Stage-2 mirror fingers of 1.5 um did not connect.** The drain tracks of the generated NMOS row were half the diffusion height less 0.4 um, which left no room for a via1 on a 1.5 um finger. The tracks now split the diffusion height with a 0.16 um gap. The 1.5 um mirror (3/1) was dropped later anyway, because it raised v2 and took the stage-3 follower source under 0.15 V at ss_1v62_m40.
+* **Headroom of -0.06 V on the extracted core.** The op bench judged the layout dummies, whose drain, gate and source sit on one rail. The headroom measurement now leaves out every device with its drain on its source and no current, and prints how many.
+* **Blocks placed twice.** Magic reads a cell from disk when it loads it, so a second build in the same folder added the blocks again at their new places, and DRC found poly spacing errors and the substrate shorted to vdd. make layout now starts from an empty folder.
+* **Cm2 tied to v1 makes the loop more stable.** The planted slip leaves one 2 pF Miller capacitor around stages 2 and 3. core_loop at tt_1v80_27 then read 112 degrees and a gain margin of 43 dB, while Z_vg rose to 5.25 Ohm, because the loop gain at 1 MHz falls by about 11 dB. The fault is therefore caught by the zvg row and not by phase_margin.

@@ -21,7 +21,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - Once eo_core is drawn, the loop has no wire left to break, so phase_margin cannot run on the extracted core.
      - breaks a row
      - eo_core has its own VGS sense pin, joined to VG at eo_rin in elastic_ohm. The loop bench breaks the loop there.
-     - The loop bench breaks at VGS on the schematic. The run on the extracted core waits for the layout (pending row pex).
+     - The loop bench breaks at VGS on the extracted core, and core_loop breaks eo_core alone at its vgs pin (signoff/eo_core.toml).
    * - R3
      - A high-resistance part at 85 C with fast poly needs more conductance than code 31 gives, so the solver refuses it.
      - breaks a row at a crossing
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The planned fault (sink resistor cut to a third) moves the noise too little for CI to catch it.
      - breaks the fault check
      - The fault becomes the sink-gate filter capacitor left open.
-     - Not planted yet (pending row faults).
+     - [[fault]] filter_cap_open, caught by the noise row (110.9 nV/rtHz at tt_1v80_27 in a ``signoff sim`` of the patched noise bench on the schematic).
    * - R6
      - The amplifier bandwidth gm1 / (2 pi Cm1) is passed through the follower at about 0.8, so Z_vg at ff_1v98_85 reaches the 4 Ohm limit.
      - breaks a row

@@ -19,7 +19,7 @@ elastic-ohm is a trimmed 0.5 mS voltage-to-current converter hard macro on SKY13
 
 ## Results
 
-Every figure below comes from `signoff run signoff/elastic_ohm.toml` on the schematic, with junction areas and wire-load estimates but no extracted layout. The core is not drawn yet, so no row is signed off on an extracted netlist.
+The core (eo_core: the three stages, the common-gate device, the sink with its replica and degeneration) is drawn in Magic and every row is signed on its extracted layout, with the bias block and the input resistor on their schematics. `signoff run signoff/eo_core.toml` checks DRC in Magic and KLayout, LVS in netgen, and the loop of the core alone. The table gives each row on the schematic and on the extracted core side by side.
 
 <!-- results: begin -->
 Worst figure of each row at each corner, on the schematic, from `signoff run signoff/elastic_ohm.toml` at commit 6b78f1f.
@@ -69,6 +69,20 @@ The idle bench also prints the output current's sensitivity to VDD, referred to 
 
 `make crossings` runs the op, zvg and loop benches at 36 crossings of process, temperature, supply and passives (under five minutes on 8 cores; not part of CI). Its last run, at commit 6b78f1f, is in doc/crossings.rst: every crossing meets the headroom, zvg and margin rows, and the trim codes run from 1 to 30.
 
+## Layout
+
+![eo_core layout](doc/eo_core_layout.png)
+
+layout/eo_core.tcl draws the core in one Magic script from the kit's device generators, and `make layout` runs it. The four blocks stand in a row with their tops aligned, and every net between them runs on its own metal4 track above the row, with a metal3 stub from each pin. Every port of eo_core is labelled on its track in the top cell, and vg and vgs are separate pins.
+
+| Block | Arrangement |
+|---|---|
+| eo_stage1, eo_stage2 | PMOS pair on one diffusion as A B B A with a dummy at each end, tail beside it in the same n-well ring; NMOS mirror as dummy A B B A dummy in a p+ ring. Cm2 and Cm1 stand beside stage 2 |
+| eo_stage3 | mirror load, input pair, followers and follower sources each as dummy A B B A dummy, followers and sources in one n-well ring, tail in six rows of 20 fingers |
+| eo_output | sink and replica in two rows of dummy, 35 sink, 1 replica, 35 sink, dummy fingers, with the replica fingers facing each other at the array's centre; the replica's two source units in the middle of the 35 degeneration units, in one resistor row with dummies at its ends; common-gate device of 60 fingers in its own p+ ring |
+
+In the sign-off run at commit 7921772, `signoff run signoff/eo_core.toml` found no DRC error in Magic or KLayout, matched LVS, gave an area of 55,571 um2, and held the core's own loop (core_loop) at 53.0 degrees or more over the five corners. The planted faults are all caught: the sink-gate filter capacitor left out fails noise, Cm2 tied to V1 fails zvg, and two swapped port labels fail LVS.
+
 ## Pins
 
 | Pin | Direction | Range | Description |
@@ -87,22 +101,32 @@ The tester reads the output current with code 0 in force at 0.7 V and 1.5 V on t
 
 ## Working with the project
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with its venv module, and the sign-off tool `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs ngspice 45, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with its venv module, and the sign-off tool `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 Both commands below make their own Python environment in build/venv on first use, from `requirements.txt` (pytest for now, numpy and scipy once the error and noise model imports them), so a fresh clone needs nothing else.
 
 ```
-make sim CORNER=tt_1v80_27    # every bench at one corner, on the schematic
+make sim CORNER=tt_1v80_27    # every bench at one corner, eo_core on its schematic
 make check                    # pytest, signoff run on each configuration, the pending list
 ```
 
-`make blocks` runs the short testbench of each block at the typical corner. `make pex`, `make layout`, `make model`, `make datasheet` and `make sweep` stop with a message until those parts are built.
+| Target | What it does | Time on 8 cores |
+|---|---|---|
+| `make layout` | draws eo_core from layout/eo_core.tcl into build/layout (Magic, GDS too) | seconds |
+| `make pex CORNER=ff_1v98_85` | the benches of `make sim` on the extracted core | about a minute |
+| `make blocks` | the short testbench of each block at the typical corner | seconds |
+| `make results` | every row with eo_core on its schematic, then the table below from that run and the last sign-off run | about two minutes |
+| `make crossings` | the op, zvg and loop benches at 36 corner crossings, written to doc/crossings.rst | under five minutes |
+| `make layout-png` | renders doc/eo_core_layout.png from the GDS | seconds |
+
+`make model`, `make datasheet` and `make sweep` stop with a message until those parts are built.
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one block a file, hand-written SPICE, and the levels above (eo_core, elastic_ohm) |
+| layout/ | the Magic Tcl script that draws eo_core from the kit's device generators |
 | bench/ | sign-off decks and command benches, and bench/blocks/ with each block's own testbench |
 | elastic_ohm/ | trim solver and the measurements that benches call |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review table and design notes |
-| tests/ | pytest tests, with own inputs in tests/cases/ |
+| signoff/ | sign-off configurations (elastic_ohm, eo_core), the locked limits and the pending list |
+| doc/ | design review table, design notes, corner crossings and the layout picture |
+| tests/ | pytest tests, with own inputs in tests/cases/ and the planted faults in tests/faults/ |
