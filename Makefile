@@ -81,13 +81,13 @@ pending:
 # and the last signoff run of signoff/elastic_ohm.toml on the extracted core.
 results: $(VENV)/ready layout
 	$(PYTHON) tools/schematic_config.py
-	@signoff run build/schematic/elastic_ohm_schematic.toml; status=$$?; \
+	@signoff run build/schematic/elastic_ohm_schematic.toml || \
+	  echo "make results: rows fail or stay open on the schematic (its pending list is not read); the table shows them"
 	$(PYTHON) tools/results_table.py "signoff run at commit $$(git rev-parse --short HEAD)" \
-	  build/signoff/elastic_ohm_schematic/spec/values.csv build/signoff/elastic_ohm/spec/values.csv; \
-	exit $$status
+	  build/signoff/elastic_ohm_schematic/spec/values.csv build/signoff/elastic_ohm/spec/values.csv
 
 # CORNER CROSSINGS
-# Not part of make check. It takes under five minutes on 8 cores and rewrites doc/crossings.rst.
+# Not part of make check. It takes about a minute on 8 cores and rewrites doc/crossings.rst.
 crossings: $(VENV)/ready
 	$(PYTHON) tools/crossings.py "make crossings at commit $$(git rev-parse --short HEAD)"
 

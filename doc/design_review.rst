@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reading the specification and the plan and working concrete cases through it. A second reading of the plan added four cases (S1 to S4). A reading of the first cut's netlists and single-bench runs at the corners and crossings, and a set-up from a fresh clone, added five more (C1 to C5). Each line gives the failing case, its severity, the fix, and the test or run that covers it now. Figures named "the sign-off run" come from ``signoff run signoff/elastic_ohm.toml`` on the schematic at commit 6b78f1f.
+The plan was reviewed before any circuit work by reading the specification and the plan and working concrete cases through it. A second reading of the plan added four cases (S1 to S4). A reading of the first cut's netlists and single-bench runs at the corners and crossings, and a set-up from a fresh clone, added five more (C1 to C5). Each line gives the failing case, its severity, the fix, and the test or run that covers it now. Figures named "the sign-off run" come from ``signoff run signoff/elastic_ohm.toml`` at commit f3c7acc, on the extracted core with the bias block and the input resistor on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The standard pfet_01v8 threshold (1.0 V at tt, 1.1 V at ss and -40 C) turns off both PMOS tails at ss_1v62_m40 and puts the stage-3 pair in triode at tt.
      - blocks the design
      - pfet_01v8_lvt for the pairs, followers and stage-3 mirror, nfet_01v8_lvt for the loads, sink and common-gate device. Headroom floor of 0.15 V (VDS - VDSAT) on every transistor.
-     - The op bench lists every transistor at each corner, and the project row headroom holds the smallest margin at 0.15 V or more (0.157 V at ff_1v62_85_rhigh in the sign-off run, 0.156 V at worst over the 36 crossings in doc/crossings.rst).
+     - The op bench lists every transistor at each corner, and the project row headroom holds the smallest margin at 0.15 V or more (0.153 V at ss_1v62_m40 in the sign-off run; the 36 crossings on the schematic are in doc/crossings.rst).
    * - R2
      - Once eo_core is drawn, the loop has no wire left to break, so phase_margin cannot run on the extracted core.
      - breaks a row
@@ -41,22 +41,22 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The amplifier bandwidth gm1 / (2 pi Cm1) is passed through the follower at about 0.8, so Z_vg at ff_1v98_85 reaches the 4 Ohm limit.
      - breaks a row
      - Loop gain at 1 MHz budgeted with the follower gain, at the hot corners where gm1 and the common-gate gm are lowest. The common-gate device is 300 um wide, so 1/(gm + gmb) is near 90 Ohm at 0.45 mA, and Cm1 is 0.5 pF (C1).
-     - zvg and loop benches at every corner, fu_mhz printed (Z_vg 2.35 Ohm at worst, fu 23 to 34 MHz in the sign-off run).
+     - zvg and loop benches at every corner, fu_mhz printed (Z_vg 2.12 Ohm at worst, fu 24 to 36 MHz in the sign-off run).
    * - R7
      - With gm3 at 0.4 mS the second pole pair has a Q near 2.7 and the loop oscillates, and the Miller right-half-plane zero costs phase.
      - breaks a row
      - gm3 raised to about 6 mS a side (600 uA tail), Cm2 sized for damping rather than bandwidth.
-     - Loop bench at every corner and input, with the gain_margin row (13.95 dB at worst in the sign-off run).
+     - Loop bench at every corner and input, with the gain_margin row (12.9 dB at worst in the sign-off run).
    * - R8
      - nfet_01v8 flicker noise at 1 MHz from the sink and the stage-1 load takes the total to about 31.5 nV/rtHz.
      - breaks a row
      - nfet_01v8_lvt for the sink and the stage-1 load.
-     - Noise bench at every corner with the largest contributions printed (24.1 nV/rtHz at ff_1v98_85 in the sign-off run).
+     - Noise bench at every corner with the largest contributions printed (24.7 nV/rtHz at ff_1v98_85 in the sign-off run).
    * - R9
      - With 0.35 um resistor units, head mismatch puts the worst of 30 trimmed samples over 1%. The plan also gave the drift with the wrong sign.
      - margin risk
      - Units 1.41 um wide, each its own instance. Drift is +2.9% at -40 C and -3.3% at 85 C.
-     - gm_trimmed row, 30 samples at every corner (0.71% at worst, ss_1v62_85), and the drift bench (+2.88% and -3.18% at tt).
+     - gm_trimmed row, 30 samples at every corner (0.71% at worst, ss_1v62_m40), and the drift bench (+2.88% and -3.18% at tt).
    * - S1
      - A phase margin read at the first unity crossing passes a loop whose gain rises back above unity at a badly damped pair. Seen while compensating: with Cm2 at 0.1 pF the first crossing near 90 MHz read about 55 degrees, while the loop gain crossed unity twice more near 250 MHz.
      - breaks a row
@@ -80,23 +80,23 @@ The plan was reviewed before any circuit work by reading the specification and t
    * - C1
      - Z_vg of 5.4 Ohm and THD of -61.5 dB at ss_1v62_85, and 5.2 Ohm at ff_1v62_85_rhigh. The loop gain at 1 MHz was 26 to 27 dB, and gm1 and the common-gate gm fall when hot.
      - breaks a row
-     - Two more locked corners. Cm1 from 1.5 to 0.5 pF with stage 2 at 10 uA and Cm2 at 1.5 pF, stage 3 at 600 uA, the common-gate device 300 um wide.
-     - zvg and thd rows at five corners (2.35 Ohm and -66.6 dB at worst in the sign-off run), and thd_mismatch with 30 samples at ss_1v62_85 (-66.4 dB at worst).
+     - Two more locked corners. Cm1 from 1.5 to 0.5 pF with Cm2 at 1.5 pF and stage 2 at 20 uA, stage 3 at 600 uA, the common-gate device 300 um wide.
+     - zvg and thd rows at five corners (2.12 Ohm and -67.4 dB at worst in the sign-off run), and thd_mismatch with 30 samples at ss_1v62_85 (-66.8 dB at worst).
    * - C2
      - The sink was 0.69 to 0.80 mA over the corners, 135 uA/V against VDD and 4.7% sigma with mismatch, behind three mirrors at unequal drain voltages, with its replica in eo_bias.
      - breaks the fixed 0.7 mA sink
      - IBIAS flows straight into a two-finger replica beside the sink in eo_output (1:70, two series units against 35 parallel), whose drain is shifted down by two units to 0.39 V against the sink's 0.30 V. The bias lines are degenerated copies of the replica.
-     - idle_current row, 30 samples at five corners (0.690 to 0.723 mA in the sign-off run). The idle bench prints the VDD sensitivity (see the design notes).
+     - idle_current row, 30 samples at five corners (0.686 to 0.720 mA in the sign-off run). The idle bench prints the VDD sensitivity (see the design notes).
    * - C3
      - VDS - VDSAT of 0.096 to 0.127 V on the sink and stage-3 tail at the hot, low-supply corners.
      - margin risk
      - nb unit doubled in width (8 um, L = 2 um), so the stage-3 tail runs at a lower VDSAT. The sink keeps 0.2 V of degeneration at 140 fingers.
-     - headroom row at five corners (0.157 V at worst) and ``make crossings`` (0.156 V at worst of 36).
+     - headroom row at five corners (0.153 V at worst in the sign-off run) and ``make crossings`` (doc/crossings.rst).
    * - C4
      - With 30 to 80 fF added on every node the gain margin at ff_1v98_85 fell from 11.3 to 10.3 dB.
      - margin risk
-     - Gain margin raised to 13.95 dB at worst on the schematic (13.5 dB with mismatch), phase margin 57 degrees, THD -66.6 dB and Z_vg 2.35 Ohm, ahead of extraction.
-     - gain_margin, gain_margin_mismatch and phase_margin_mismatch rows. The rows on the extracted core wait for the layout (pending rows layout and pex).
+     - Margin kept on the schematic, then the mirror nodes that extraction loads most were made faster (design notes). On the extracted core the gain margin is 12.9 dB and the phase margin 52.5 degrees at worst, THD -67.4 dB and Z_vg 2.12 Ohm, against 3.4 Ohm and -64 dB aimed for after extraction.
+     - gain_margin, phase_margin and their mismatch rows on the extracted core (12.7 dB and 52.7 degrees at worst with mismatch), and core_loop in signoff/eo_core.toml (53.0 degrees at worst).
    * - C5
      - On a fresh clone ``make check`` stopped with "No module named pytest", because only the CI script made the Python environment.
      - breaks the set-up

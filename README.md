@@ -22,52 +22,54 @@ elastic-ohm is a trimmed 0.5 mS voltage-to-current converter hard macro on SKY13
 The core (eo_core: the three stages, the common-gate device, the sink with its replica and degeneration) is drawn in Magic and every row is signed on its extracted layout, with the bias block and the input resistor on their schematics. `signoff run signoff/eo_core.toml` checks DRC in Magic and KLayout, LVS in netgen, and the loop of the core alone. The table gives each row on the schematic and on the extracted core side by side.
 
 <!-- results: begin -->
-Worst figure of each row at each corner, on the schematic, from `signoff run signoff/elastic_ohm.toml` at commit 6b78f1f.
+Worst figure of each row at each corner, schematic / extracted core, from signoff run at commit f3c7acc. The margin is that of the worst extracted figure to its limit.
 
-| Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh |
-|---|---|---|---|---|---|---|---|
-| function_typical | 0.49 to 0.51 | mS | 0.4998 | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row |
-| function | 0.49 to 0.51 | mS | 0.4998 | 0.5006 | 0.4998 | 0.4977 | 0.5007 |
-| noise | <= 30 | nV/rtHz | 21.3 | 18.17 | 24.09 | 23.12 | 23.03 |
-| thd | <= -60 | dB | -70.35 | -71.48 | -69.53 | -67.2 | -66.61 |
-| bandwidth | >= 50 | MHz | 839.5 | 927.1 | 791 | 729.8 | 722.7 |
-| zvg | <= 4 | Ohm | 1.511 | 1.361 | 1.625 | 2.192 | 2.345 |
-| phase_margin | >= 50 | deg | 61.45 | 63.82 | 57.15 | 64.25 | 64.49 |
-| gm_trimmed | <= 1 | % | 0.2564 | 0.3406 | 0.2393 | 0.7051 | 0.3507 |
-| supply_current | <= 1.1 | mA | 0.8669 | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row |
-| model_noise | <= 1.5 | dB | not measured | not measured | not measured | not measured | not measured |
-| gm_untrimmed (stretch) | reported | % | 0.2564 | 9.158 | 12.88 | 14.51 | 15.81 |
-| thd_10mhz (stretch) | <= -45 | dB | -45.08 | -46.13 | -44.32 | -43.18 | -42.8 |
-| gm_drift (stretch) | <= 2 | % | 3.184 | 3.19 | 3.177 | 3.19 | 3.187 |
-| gain_margin | >= 10 | dB | 15.85 | 17.71 | 13.95 | 15.27 | 14.98 |
-| step_settling | <= 30 | ns | 19.34 | 7.075 | 19.23 | 25.41 | 25.09 |
-| headroom | >= 0.15 | V | 0.2125 | 0.1788 | 0.1715 | 0.1619 | 0.1568 |
-| recovery | <= 1000 | ns | 19.16 | 2.195 | 136.6 | 2.997 | 3.208 |
-| recovery_low | <= 1000 | ns | 2.131 | 2.467 | 1.569 | 2.738 | 2.804 |
-| idle_current | 0.665 to 0.735 | mA | 0.7198 | 0.7163 | 0.7234 | 0.7174 | 0.7169 |
-| thd_mismatch | <= -60 | dB | not a corner of this row | not a corner of this row | not a corner of this row | -66.39 | not a corner of this row |
-| phase_margin_mismatch | >= 50 | deg | not a corner of this row | not a corner of this row | 56.6 | not a corner of this row | not a corner of this row |
-| gain_margin_mismatch | >= 10 | dB | not a corner of this row | not a corner of this row | 13.51 | not a corner of this row | not a corner of this row |
+| Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh | Margin |
+|---|---|---|---|---|---|---|---|---|
+| function_typical | 0.49 to 0.51 | mS | 0.4997 / 0.4997 | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | 0.00975 |
+| function | 0.49 to 0.51 | mS | 0.4997 / 0.4997 | 0.5005 / 0.5006 | 0.4998 / 0.4998 | 0.4977 / 0.4977 | 0.5007 / 0.5007 | 0.00769 |
+| noise | <= 30 | nV/rtHz | 21.81 / 21.88 | 18.56 / 18.68 | 24.69 / 24.73 | 23.79 / 23.93 | 23.7 / 23.72 | 5.27 |
+| thd | <= -60 | dB | -71.08 / -70.56 | -72.26 / -71.62 | -70.37 / -69.92 | -68.13 / -67.52 | -67.82 / -67.43 | 7.43 |
+| bandwidth | >= 50 | MHz | 819.7 / 675.8 | 901.4 / 747.7 | 775.4 / 652.6 | 713 / 609.1 | 709 / 593.3 | 543 |
+| zvg | <= 4 | Ohm | 1.393 / 1.461 | 1.252 / 1.328 | 1.465 / 1.532 | 1.997 / 2.109 | 2.049 / 2.12 | 1.88 |
+| phase_margin | >= 50 | deg | 61.94 / 56.34 | 63.39 / 58.11 | 58.33 / 52.48 | 63.76 / 58.4 | 62.87 / 57.63 | 2.48 |
+| gm_trimmed | <= 1 | % | 0.2564 / 0.2929 | 0.3405 / 0.7123 | 0.2394 / 0.3505 | 0.705 / 0.5798 | 0.3506 / 0.6489 | 0.288 |
+| supply_current | <= 1.1 | mA | 0.8782 / 0.8782 | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | 0.222 |
+| model_noise | <= 1.5 | dB | not measured / not measured | not measured / not measured | not measured / not measured | not measured / not measured | not measured / not measured | none |
+| gm_untrimmed (stretch) | reported | % | 0.2564 / 0.2929 | 9.157 / 9.19 | 12.88 / 12.96 | 14.51 / 14.54 | 15.81 / 15.84 | none |
+| thd_10mhz (stretch) | <= -45 | dB | -46.32 / -44.84 | -47.11 / -45.57 | -45.9 / -44.4 | -43.18 / -41.81 | -42.88 / -41.71 | -3.29 |
+| gm_drift (stretch) | <= 2 | % | 3.184 / 3.184 | 3.19 / 3.19 | 3.177 / 3.177 | 3.19 / 3.19 | 3.187 / 3.187 | -1.19 |
+| gain_margin | >= 10 | dB | 15.75 / 14.62 | 17.5 / 16.4 | 14.06 / 12.94 | 15.13 / 14.22 | 14.9 / 13.96 | 2.94 |
+| step_settling | <= 30 | ns | 17.84 / 20.68 | 16.98 / 21.18 | 17.57 / 19.75 | 23.48 / 27 | 23.75 / 26.45 | 3 |
+| headroom | >= 0.15 | V | 0.2125 / 0.2125 | 0.1525 / 0.1529 | 0.1716 / 0.1695 | 0.1619 / 0.1623 | 0.1603 / 0.1598 | 0.0029 |
+| recovery | <= 1000 | ns | 23.17 / 25.37 | 11.32 / 11.57 | 94.15 / 105.6 | 11.84 / 12.19 | 11.97 / 22.53 | 894 |
+| recovery_low | <= 1000 | ns | 11.69 / 11.81 | 12.08 / 12.26 | 10.6 / 10.87 | 12.06 / 12.44 | 12.18 / 12.43 | 988 |
+| idle_current | 0.665 to 0.735 | mA | 0.7197 / 0.7153 | 0.7162 / 0.6862 | 0.7233 / 0.7202 | 0.7173 / 0.712 | 0.7168 / 0.7138 | 0.0148 |
+| thd_mismatch | <= -60 | dB | not a corner of this row | not a corner of this row | not a corner of this row | -67.43 / -66.82 | not a corner of this row | 6.82 |
+| phase_margin_mismatch | >= 50 | deg | not a corner of this row | not a corner of this row | 58.46 / 52.68 | not a corner of this row | not a corner of this row | 2.68 |
+| gain_margin_mismatch | >= 10 | dB | not a corner of this row | not a corner of this row | 13.65 / 12.66 | not a corner of this row | not a corner of this row | 2.66 |
 <!-- results: end -->
 
-The table is written by `tools/results_table.py` from the run's `spec/values.csv`. Rows below the stretch rows are the project's own: gain margin, step settling, headroom, recovery, the idle current, and three rows that repeat thd, phase_margin and gain_margin with 30 mismatch samples at the corner where each is worst.
+The table is written by `make results` (tools/results_table.py) from the two runs' `spec/values.csv`. Rows below the stretch rows are the project's own: gain margin, step settling, headroom, recovery, the idle current, and three rows that repeat thd, phase_margin and gain_margin with 30 mismatch samples at the corner where each is worst.
 
-Spread over 30 mismatch samples in the same run:
+Spread over 30 mismatch samples on the extracted core, in the same run:
 
 | Row | Corner | Lowest | Highest | Sigma |
 |---|---|---|---|---|
-| idle_current (mA) | tt_1v80_27 | 0.692 | 0.720 | 0.0069 |
-| idle_current (mA) | ss_1v62_m40 | 0.690 | 0.716 | 0.0066 |
-| idle_current (mA) | ff_1v98_85 | 0.694 | 0.723 | 0.0074 |
-| idle_current (mA) | ss_1v62_85 | 0.693 | 0.717 | 0.0061 |
-| idle_current (mA) | ff_1v62_85_rhigh | 0.693 | 0.717 | 0.0060 |
-| thd_mismatch (dB) | ss_1v62_85 | -68.0 | -66.4 | 0.45 |
-| phase_margin_mismatch (deg) | ff_1v98_85 | 56.6 | 57.8 | 0.30 |
-| gain_margin_mismatch (dB) | ff_1v98_85 | 13.5 | 14.4 | 0.22 |
+| idle_current (mA) | tt_1v80_27 | 0.689 | 0.715 | 0.0062 |
+| idle_current (mA) | ss_1v62_m40 | 0.686 | 0.711 | 0.0059 |
+| idle_current (mA) | ff_1v98_85 | 0.692 | 0.720 | 0.0067 |
+| idle_current (mA) | ss_1v62_85 | 0.690 | 0.712 | 0.0054 |
+| idle_current (mA) | ff_1v62_85_rhigh | 0.692 | 0.714 | 0.0053 |
+| thd_mismatch (dB) | ss_1v62_85 | -68.0 | -66.8 | 0.35 |
+| phase_margin_mismatch (deg) | ff_1v98_85 | 52.7 | 53.4 | 0.20 |
+| gain_margin_mismatch (dB) | ff_1v98_85 | 12.7 | 13.5 | 0.22 |
 
-The idle bench also prints the output current's sensitivity to VDD, referred to the input over 0.5 mS. Over every corner and sample of the same run it is -36.9 to -37.4 dB at DC, which is the bench's bias source (10 MOhm to VDD, 7 uA/V at the output), and -53.6 to -55.4 dB at 1 MHz. doc/design_notes.rst gives the figure without that source.
+The idle bench also prints the output current's sensitivity to VDD, referred to the input over 0.5 mS. Over every corner and sample of the same run it is -36.8 to -37.3 dB at DC, which is the bench's bias source (10 MOhm to VDD, 7 uA/V at the output), and -53.1 to -54.6 dB at 1 MHz. doc/design_notes.rst gives the figure without that source.
 
-`make crossings` runs the op, zvg and loop benches at 36 crossings of process, temperature, supply and passives (under five minutes on 8 cores; not part of CI). Its last run, at commit 6b78f1f, is in doc/crossings.rst: every crossing meets the headroom, zvg and margin rows, and the trim codes run from 1 to 30.
+The thinnest margins on the extracted core are the headroom (0.153 V at ss_1v62_m40, on a stage-3 follower source), the phase margin (52.5 degrees at ff_1v98_85, 52.7 with mismatch) and the step settling (27.0 ns at ss_1v62_85 with a 1.5 V input).
+
+`make crossings` runs the op, zvg and loop benches at 36 crossings of process, temperature, supply and passives, on the schematic (about a minute on 8 cores; not part of CI). Its last run, at commit f3c7acc, is in doc/crossings.rst: every crossing meets the headroom, zvg and margin rows (0.152 V, 2.05 Ohm, 57.0 degrees and 14.0 dB at worst), and the trim codes run from 1 to 30.
 
 ## Layout
 
@@ -81,7 +83,7 @@ layout/eo_core.tcl draws the core in one Magic script from the kit's device gene
 | eo_stage3 | mirror load, input pair, followers and follower sources each as dummy A B B A dummy, followers and sources in one n-well ring, tail in six rows of 20 fingers |
 | eo_output | sink and replica in two rows of dummy, 35 sink, 1 replica, 35 sink, dummy fingers, with the replica fingers facing each other at the array's centre; the replica's two source units in the middle of the 35 degeneration units, in one resistor row with dummies at its ends; common-gate device of 60 fingers in its own p+ ring |
 
-In the sign-off run at commit 7921772, `signoff run signoff/eo_core.toml` found no DRC error in Magic or KLayout, matched LVS, gave an area of 55,571 um2, and held the core's own loop (core_loop) at 53.0 degrees or more over the five corners. The planted faults are all caught: the sink-gate filter capacitor left out fails noise, Cm2 tied to V1 fails zvg, and two swapped port labels fail LVS.
+In the sign-off run at commit f3c7acc, `signoff run signoff/eo_core.toml` found no DRC error in Magic or KLayout, matched LVS, gave an area of 55,571 um2, and held the core's own loop (core_loop) at 53.0 degrees or more over the five corners. The planted faults are all caught: the sink-gate filter capacitor left out fails noise, Cm2 tied to V1 fails zvg, and two swapped port labels fail LVS.
 
 ## Pins
 
@@ -113,10 +115,10 @@ make check                    # pytest, signoff run on each configuration, the p
 | Target | What it does | Time on 8 cores |
 |---|---|---|
 | `make layout` | draws eo_core from layout/eo_core.tcl into build/layout (Magic, GDS too) | seconds |
-| `make pex CORNER=ff_1v98_85` | the benches of `make sim` on the extracted core | about a minute |
+| `make pex CORNER=ff_1v98_85` | the benches of `make sim` on the extracted core | about four minutes |
 | `make blocks` | the short testbench of each block at the typical corner | seconds |
 | `make results` | every row with eo_core on its schematic, then the table below from that run and the last sign-off run | about two minutes |
-| `make crossings` | the op, zvg and loop benches at 36 corner crossings, written to doc/crossings.rst | under five minutes |
+| `make crossings` | the op, zvg and loop benches at 36 corner crossings, written to doc/crossings.rst | about a minute |
 | `make layout-png` | renders doc/eo_core_layout.png from the GDS | seconds |
 
 `make model`, `make datasheet` and `make sweep` stop with a message until those parts are built.
