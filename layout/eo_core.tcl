@@ -1,31 +1,22 @@
-# STAGE 1 AND STAGE 2 BLOCKS
-# Coordinates are in microns and rounded to the 5 nm grid. Every device is a
-# kit generator cell with its gate contacts on top only, so the fingers are
-# joined here: metal1 bars over the gate contacts and metal2 tracks across the
-# diffusion strips, with a via1 only where a strip belongs to the track.
+# SHARED HELPERS
+# Coordinates are in microns, snapped to the 5 nm grid of 200 internal units
+# a micron.
 
-# HELPERS
-
-proc stage12_grid {value} {
+proc layout_grid {value} {
     return [expr {round($value * 200.0)}]
 }
 
-proc stage12_box {x1 y1 x2 y2} {
-    box values [stage12_grid $x1] [stage12_grid $y1] [stage12_grid $x2] [stage12_grid $y2]
+proc layout_box {x1 y1 x2 y2} {
+    box values [layout_grid [expr {min($x1, $x2)}]] [layout_grid [expr {min($y1, $y2)}]] \
+        [layout_grid [expr {max($x1, $x2)}]] [layout_grid [expr {max($y1, $y2)}]]
 }
 
-proc stage12_rect {layer x1 y1 x2 y2} {
-    stage12_box $x1 $y1 $x2 $y2
+proc layout_rect {layer x1 y1 x2 y2} {
+    layout_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
-# kind is mcon, via1, via2 or via3; the kit procs add the metal enclosures
-proc stage12_via {kind x1 y1 x2 y2} {
-    stage12_box $x1 $y1 $x2 $y2
-    sky130::${kind}_draw
-}
-
-proc stage12_clear {cell} {
+proc layout_clear {cell} {
     load $cell
     select top cell
     select area
@@ -34,10 +25,24 @@ proc stage12_clear {cell} {
     box values 0 0 0 0
 }
 
+# STAGE 1 AND STAGE 2 BLOCKS
+# Coordinates are in microns and rounded to the 5 nm grid. Every device is a
+# kit generator cell with its gate contacts on top only, so the fingers are
+# joined here: metal1 bars over the gate contacts and metal2 tracks across the
+# diffusion strips, with a via1 only where a strip belongs to the track.
+
+# HELPERS
+
+# kind is mcon, via1, via2 or via3; the kit procs add the metal enclosures
+proc stage12_via {kind x1 y1 x2 y2} {
+    layout_box $x1 $y1 $x2 $y2
+    sky130::${kind}_draw
+}
+
 # Draws one device into its own cell and returns its shape in microns:
 # diffusion box relative to the cell origin, gate contact centre, strip pitch.
 proc stage12_device {cell type params} {
-    stage12_clear $cell
+    layout_clear $cell
     set merged [dict merge [sky130::${type}_defaults] {guard 0 topc 1 botc 0} $params]
     sky130::${type}_draw $merged
     save $cell
@@ -64,7 +69,7 @@ proc stage12_place {cell shape x y} {
     lassign [dict get $shape box] dx1 dy1 dx2 dy2
     set ox [expr {$x - $dx1}]
     set oy [expr {$y - $dy1}]
-    box values [stage12_grid $ox] [stage12_grid $oy] [stage12_grid $ox] [stage12_grid $oy]
+    box values [layout_grid $ox] [layout_grid $oy] [layout_grid $ox] [layout_grid $oy]
     getcell $cell child 0 0
 
     set pitch [dict get $shape pitch]
@@ -83,7 +88,7 @@ proc stage12_place {cell shape x y} {
 
 # Metal1 over a diffusion strip, stretched from y1 to y2
 proc stage12_strip {x y1 y2} {
-    stage12_rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+    layout_rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
 }
 
 # Via1 from a strip up to a metal2 track spanning y1 to y2
@@ -98,7 +103,7 @@ proc stage12_gate_bar {placed first last {rise 0.6}} {
     set y [dict get $placed gate]
     set x1 [expr {[lindex $fingers [expr {$first - 1}]] - $pad}]
     set x2 [expr {[lindex $fingers [expr {$last - 1}]] + $pad}]
-    stage12_rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + $rise}]
+    layout_rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + $rise}]
     return [list $x1 $x2]
 }
 
@@ -114,7 +119,7 @@ proc stage12_dummy {placed rail side} {
     set x1 [expr {min($outer, [lindex $strips 0] + 0.2)}]
     set x2 [expr {max($outer, [lindex $strips end] - 0.2)}]
     stage12_strip $outer [dict get $placed top] [expr {$y + 0.115}]
-    stage12_rect metal1 [expr {$x1 - 0.115}] [expr {$y - 0.115}] [expr {$x2 + 0.115}] [expr {$y + 0.115}]
+    layout_rect metal1 [expr {$x1 - 0.115}] [expr {$y - 0.115}] [expr {$x2 + 0.115}] [expr {$y + 0.115}]
 }
 
 # Tap ring on the centre lines x1 y1 x2 y2. kind n is an n+ ring in its own
@@ -125,7 +130,7 @@ proc stage12_ring {kind x1 y1 x2 y2 sides} {
         set diffusion nsubdiff
         set contact nsubdiffcont
         set well 0.265
-        stage12_rect nwell [expr {$x1 - $well}] [expr {$y1 - $well}] [expr {$x2 + $well}] [expr {$y2 + $well}]
+        layout_rect nwell [expr {$x1 - $well}] [expr {$y1 - $well}] [expr {$x2 + $well}] [expr {$y2 + $well}]
     } else {
         set diffusion psubdiff
         set contact psubdiffcont
@@ -144,18 +149,18 @@ proc stage12_ring {kind x1 y1 x2 y2 sides} {
         l [list [expr {$x1 - $h}] [expr {$y1 + $e}] [expr {$x1 + $h}] [expr {$y2 - $e}]] \
         r [list [expr {$x2 - $h}] [expr {$y1 + $e}] [expr {$x2 + $h}] [expr {$y2 - $e}]]]
     foreach side {b t l r} {
-        stage12_rect $diffusion {*}[dict get $pieces $side]
-        stage12_rect li {*}[dict get $pieces $side]
-        stage12_rect $contact {*}[dict get $cuts $side]
+        layout_rect $diffusion {*}[dict get $pieces $side]
+        layout_rect li {*}[dict get $pieces $side]
+        layout_rect $contact {*}[dict get $cuts $side]
     }
     set m 0.115
     foreach side $sides {
-        stage12_rect mcon {*}[dict get $cuts $side]
+        layout_rect mcon {*}[dict get $cuts $side]
         switch $side {
-            b {stage12_rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y1 + $m}]}
-            t {stage12_rect metal1 [expr {$x1 - $m}] [expr {$y2 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]}
-            l {stage12_rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x1 + $m}] [expr {$y2 + $m}]}
-            r {stage12_rect metal1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]}
+            b {layout_rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y1 + $m}]}
+            t {layout_rect metal1 [expr {$x1 - $m}] [expr {$y2 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]}
+            l {layout_rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x1 + $m}] [expr {$y2 + $m}]}
+            r {layout_rect metal1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]}
         }
     }
 }
@@ -168,15 +173,15 @@ proc stage12_pin {name x y width riser} {
     set y1 [expr {$y - 1.5}]
     set inner [expr {min($width, 1.5) / 2.0 - 0.2}]
     if {$riser eq "metal1"} {
-        stage12_rect metal2 [expr {$x - $inner - 0.1}] $y1 [expr {$x + $inner + 0.1}] $y
+        layout_rect metal2 [expr {$x - $inner - 0.1}] $y1 [expr {$x + $inner + 0.1}] $y
         stage12_via via1 [expr {$x - $inner}] [expr {$y1 + 0.15}] [expr {$x + $inner}] [expr {$y1 + 0.55}]
     }
     if {$riser ne "metal3"} {
         stage12_via via2 [expr {$x - $inner}] [expr {$y - 0.75}] [expr {$x + $inner}] [expr {$y - 0.2}]
     }
-    stage12_rect metal3 $x1 $y1 $x2 $y
-    stage12_box $x1 $y1 $x2 $y
-    label $name FreeSans [stage12_grid 0.5] 0 0 0 c metal3
+    layout_rect metal3 $x1 $y1 $x2 $y
+    layout_box $x1 $y1 $x2 $y
+    label $name FreeSans [layout_grid 0.5] 0 0 0 c metal3
     port make
 }
 
@@ -222,7 +227,7 @@ proc stage12_amplifier {block sizes nets} {
     set ndummy [stage12_device ${block}_ndummy $nfet [dict get $sizes ndummy]]
     set half [expr {[dict get $pair nf] / 4}]
 
-    stage12_clear $block
+    layout_clear $block
     set gap 1.0                      ;# diffusion to diffusion and to ring
     set inset [expr {$gap + 0.085}]  ;# ring centre line to diffusion
 
@@ -272,7 +277,7 @@ proc stage12_amplifier {block sizes nets} {
     lassign [stage12_gate_bar $pair_at [expr {3 * $half + 1}] [expr {4 * $half}]] - a_x4
     set gate_a_x [lindex [dict get $dummy_left strips] 0]
     set gate_a_x [expr {($gate_a_x + [lindex [dict get $dummy_left strips] end]) / 2.0}]
-    stage12_rect metal2 [expr {$gate_a_x - 0.5}] [expr {$gate + 0.05}] $a_x4 [expr {$gate + 0.55}]
+    layout_rect metal2 [expr {$gate_a_x - 0.5}] [expr {$gate + 0.05}] $a_x4 [expr {$gate + 0.55}]
     set fingers [dict get $pair_at fingers]
     for {set f 1} {$f <= 4 * $half} {incr f} {
         if {$f > $half && $f <= 3 * $half} continue
@@ -341,7 +346,7 @@ proc stage12_amplifier {block sizes nets} {
         }
     }
     set pad [dict get [lindex $row 1] pad]
-    stage12_rect metal1 [expr {[dict get [lindex $row 1] fingers] - $pad}] [expr {$n_gate - 0.115}] \
+    layout_rect metal1 [expr {[dict get [lindex $row 1] fingers] - $pad}] [expr {$n_gate - 0.115}] \
         [expr {[dict get [lindex $row 4] fingers] + $pad}] [expr {$n_gate + 0.4}]
 
     # CHANNELS
@@ -357,21 +362,21 @@ proc stage12_amplifier {block sizes nets} {
     set pair_strips [dict get $pair_at strips]
     set tail_strips [dict get $tail_at strips]
     set first_tail [expr {$half % 2 ? 1 : 0}]
-    stage12_rect metal2 [expr {[lindex $pair_strips $first_tail] - 0.3}] [lindex $track_tail 0] \
+    layout_rect metal2 [expr {[lindex $pair_strips $first_tail] - 0.3}] [lindex $track_tail 0] \
         [expr {[lindex $tail_strips end-1] + 0.3}] [lindex $track_tail 1]
     set last_a [expr {$half % 2 ? "end" : "end-1"}]
-    stage12_rect metal2 [expr {$drain_a_x - 0.75}] [lindex $track_a 0] \
+    layout_rect metal2 [expr {$drain_a_x - 0.75}] [lindex $track_a 0] \
         [expr {[lindex $pair_strips $last_a] + 0.3}] [lindex $track_a 1]
-    stage12_rect metal2 [expr {[lindex $pair_strips [expr {$half + 1}]] - 0.3}] [lindex $track_b 0] \
+    layout_rect metal2 [expr {[lindex $pair_strips [expr {$half + 1}]] - 0.3}] [lindex $track_b 0] \
         [expr {$drain_b_x + 0.75}] [lindex $track_b 1]
     set n_a_last [lindex [dict get [lindex $row 4] strips] 0]
     set n_b_first [lindex [dict get [lindex $row 2] strips] 0]
-    stage12_rect metal2 [expr {$drain_a_x - 0.75}] [lindex $n_track_a 0] \
+    layout_rect metal2 [expr {$drain_a_x - 0.75}] [lindex $n_track_a 0] \
         [expr {$n_a_last + 0.3}] [lindex $n_track_a 1]
-    stage12_rect metal2 [expr {$n_b_first - 0.3}] [lindex $n_track_b 0] \
+    layout_rect metal2 [expr {$n_b_first - 0.3}] [lindex $n_track_b 0] \
         [expr {$drain_b_x + 0.75}] [lindex $n_track_b 1]
     set stub [expr {($n_ring_bottom + $n_ring_top) / 2.0}]
-    stage12_rect metal1 [expr {$vss_x - 1.0}] [expr {$stub - 1.0}] $ring_left [expr {$stub + 1.0}]
+    layout_rect metal1 [expr {$vss_x - 1.0}] [expr {$stub - 1.0}] $ring_left [expr {$stub + 1.0}]
 
     set risers [list \
         vss [list metal1 $vss_x 2.0 3.0 [expr {$stub - 1.0}]] \
@@ -393,7 +398,7 @@ proc stage12_pins {risers pin_top} {
         if {$pin_x eq ""} {
             set pin_x $x
         }
-        stage12_rect $layer [expr {$x - $width / 2.0}] $y_start [expr {$x + $width / 2.0}] $pin_top
+        layout_rect $layer [expr {$x - $width / 2.0}] $y_start [expr {$x + $width / 2.0}] $pin_top
         stage12_pin $name $pin_x $pin_top $pin_width $layer
     }
 }
@@ -426,7 +431,7 @@ proc draw_eo_stage1 {} {
 
 # Draws a MIM capacitor cell and returns its bottom plate and capm boxes
 proc stage12_cap {cell w l} {
-    stage12_clear $cell
+    layout_clear $cell
     set type sky130_fd_pr__cap_mim_m3_1
     sky130::${type}_draw [dict merge [sky130::${type}_defaults] [list w $w l $l]]
     save $cell
@@ -448,7 +453,7 @@ proc stage12_place_cap {cell shape x y} {
     lassign [dict get $shape plate] px1 py1 px2 py2
     set ox [expr {$x - $px1}]
     set oy [expr {$y - $py2}]
-    box values [stage12_grid $ox] [stage12_grid $oy] [stage12_grid $ox] [stage12_grid $oy]
+    box values [layout_grid $ox] [layout_grid $oy] [layout_grid $ox] [layout_grid $oy]
     getcell $cell child 0 0
     set placed {}
     foreach key {plate cap} {
@@ -463,16 +468,16 @@ proc stage12_place_cap {cell shape x y} {
 # Returns the x range of the via2.
 proc stage12_top_plate {cap x1 x2 y1 y2 side} {
     set top [expr {[lindex [dict get $cap cap] 3] - 0.5}]
-    stage12_rect metal4 $x1 $top $x2 $y2
+    layout_rect metal4 $x1 $top $x2 $y2
     stage12_via via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.25}] [expr {$x2 - 0.2}] [expr {$y2 - 0.25}]
     if {$side > 0} {
         set v1 [expr {$x2 + 0.9}]
         set v2 [expr {$x2 + 1.7}]
-        stage12_rect metal3 [expr {$x1 - 0.3}] $y1 [expr {$v2 + 0.3}] $y2
+        layout_rect metal3 [expr {$x1 - 0.3}] $y1 [expr {$v2 + 0.3}] $y2
     } else {
         set v1 [expr {$x1 - 1.7}]
         set v2 [expr {$x1 - 0.9}]
-        stage12_rect metal3 [expr {$v1 - 0.3}] $y1 [expr {$x2 + 0.3}] $y2
+        layout_rect metal3 [expr {$v1 - 0.3}] $y1 [expr {$x2 + 0.3}] $y2
     }
     stage12_via via2 $v1 [expr {$y1 + 0.25}] $v2 [expr {$y2 - 0.25}]
     return [list $v1 $v2]
@@ -520,13 +525,13 @@ proc draw_eo_stage2 {} {
     set gap_x1 [lindex [dict get $cm2_at plate] 2]
     set gap_x2 [lindex [dict get $cm1_at plate] 0]
     set v3_x [expr {($gap_x1 + $gap_x2) / 2.0}]
-    stage12_rect metal3 $gap_x1 [expr {$cap_top - 3.0}] $gap_x2 $cap_top
-    stage12_rect metal3 [expr {$v3_x - 0.75}] [expr {$cap_top - 3.0}] [expr {$v3_x + 0.75}] $pin_top
+    layout_rect metal3 $gap_x1 [expr {$cap_top - 3.0}] $gap_x2 $cap_top
+    layout_rect metal3 [expr {$v3_x - 0.75}] [expr {$cap_top - 3.0}] [expr {$v3_x + 0.75}] $pin_top
 
     # TOP PLATES
     set cap_x1 [lindex [dict get $cm2_at cap] 0]
     set via [stage12_top_plate $cm2_at [expr {$cap_x1 + 1.0}] [expr {$cap_x1 + 2.0}] {*}$band_v2 -1]
-    stage12_rect metal2 [expr {[dict get $plan drain_b_x] - 0.75}] [expr {[lindex $band_v2 0] + 0.1}] \
+    layout_rect metal2 [expr {[dict get $plan drain_b_x] - 0.75}] [expr {[lindex $band_v2 0] + 0.1}] \
         [expr {[lindex $via 1] + 0.1}] [expr {[lindex $band_v2 1] - 0.1}]
 
     set cap_x2 [lindex [dict get $cm1_at cap] 2]
@@ -534,9 +539,9 @@ proc draw_eo_stage2 {} {
     set low [expr {[lindex $band_v1 0] + 0.1}]
     set high [expr {[lindex $band_v1 1] - 0.1}]
     set jump_x [dict get $plan drain_b_x]
-    stage12_rect metal2 [expr {[dict get $plan gate_a_x] - 0.5}] $low [expr {$jump_x - 1.3}] $high
-    stage12_rect metal2 [expr {$jump_x + 1.3}] $low [expr {[lindex $via 1] + 0.1}] $high
-    stage12_rect metal1 [expr {$jump_x - 1.9}] $low [expr {$jump_x + 1.9}] $high
+    layout_rect metal2 [expr {[dict get $plan gate_a_x] - 0.5}] $low [expr {$jump_x - 1.3}] $high
+    layout_rect metal2 [expr {$jump_x + 1.3}] $low [expr {[lindex $via 1] + 0.1}] $high
+    layout_rect metal1 [expr {$jump_x - 1.9}] $low [expr {$jump_x + 1.9}] $high
     stage12_via via1 [expr {$jump_x - 1.8}] [expr {$low + 0.15}] [expr {$jump_x - 1.4}] [expr {$high - 0.15}]
     stage12_via via1 [expr {$jump_x + 1.4}] [expr {$low + 0.15}] [expr {$jump_x + 1.8}] [expr {$high - 0.15}]
 
@@ -549,20 +554,10 @@ proc draw_eo_stage2 {} {
 
 # HELPERS
 
-proc stage3_grid {value} {
-    return [expr {round($value * 200.0)}]
-}
-
-proc stage3_rect {layer x1 y1 x2 y2} {
-    box values [stage3_grid [expr {min($x1, $x2)}]] [stage3_grid [expr {min($y1, $y2)}]] \
-        [stage3_grid [expr {max($x1, $x2)}]] [stage3_grid [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
 proc stage3_via1 {x1 y1 x2 y2} {
-    stage3_rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    stage3_rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    stage3_rect via1 $x1 $y1 $x2 $y2
+    layout_rect metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    layout_rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    layout_rect via1 $x1 $y1 $x2 $y2
 }
 
 # minimum via1 centred at x y
@@ -571,24 +566,15 @@ proc stage3_via1_at {x y} {
 }
 
 proc stage3_via2 {x1 y1 x2 y2} {
-    stage3_rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    stage3_rect metal3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
-    stage3_rect via2 $x1 $y1 $x2 $y2
-}
-
-proc stage3_clear {cell} {
-    load $cell
-    select top cell
-    select area
-    delete
-    select clear
-    box values 0 0 0 0
+    layout_rect metal2 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    layout_rect metal3 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
+    layout_rect via2 $x1 $y1 $x2 $y2
 }
 
 # Draws one generator device and reads its shape back from the saved file,
 # relative to the cell origin.
 proc stage3_device {cell type params} {
-    stage3_clear $cell
+    layout_clear $cell
     sky130::${type}_draw [dict merge [sky130::${type}_defaults] {guard 0} $params]
     save $cell
 
@@ -659,7 +645,7 @@ proc stage3_row {shapes xc y gap} {
         lassign [dict get $shape diffusion] dx1 dy1 dx2 dy2
         set ox [expr {$x - $dx1}]
         set oy [expr {$y - $dy1}]
-        box values [stage3_grid $ox] [stage3_grid $oy] [stage3_grid $ox] [stage3_grid $oy]
+        box values [layout_grid $ox] [layout_grid $oy] [layout_grid $ox] [layout_grid $oy]
         getcell [dict get $shape cell] child 0 0
 
         set piece $shape
@@ -704,21 +690,21 @@ proc stage3_centre {piece} {
 # metal1 strips carried from the diffusion edge to a bar
 proc stage3_extend {xs y1 y2} {
     foreach x $xs {
-        stage3_rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+        layout_rect metal1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
     }
 }
 
 # via1 on each strip under a metal2 track from y1 to y2
 proc stage3_track {xs y1 y2 {left ""} {right ""}} {
     foreach x $xs {
-        stage3_rect metal1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
-        stage3_rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.1}] [expr {$x + 0.13}] [expr {$y2 - 0.1}]
+        layout_rect metal1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+        layout_rect via1 [expr {$x - 0.13}] [expr {$y1 + 0.1}] [expr {$x + 0.13}] [expr {$y2 - 0.1}]
     }
     set x1 [expr {[lindex $xs 0] - 0.2}]
     set x2 [expr {[lindex $xs end] + 0.2}]
     if {$left ne ""} {set x1 [expr {min($x1, $left)}]}
     if {$right ne ""} {set x2 [expr {max($x2, $right)}]}
-    stage3_rect metal2 $x1 $y1 $x2 $y2
+    layout_rect metal2 $x1 $y1 $x2 $y2
 }
 
 # gate bar over the pads of the given pieces, widened away from the diffusion
@@ -734,7 +720,7 @@ proc stage3_gate_bar {pieces side {left ""} {right ""}} {
     } else {
         set y1 [expr {$y1 - 0.27}]
     }
-    stage3_rect metal1 $left $y1 $right $y2
+    layout_rect metal1 $left $y1 $right $y2
     return [list $left $y1 $right $y2]
 }
 
@@ -747,7 +733,7 @@ proc stage3_dummy_join {piece reach} {
     set top [expr {max($y2, $p2)}]
     if {$reach < $bottom} {set bottom $reach}
     if {$reach > $top} {set top $reach}
-    stage3_rect metal1 [expr {$s1 - 0.115}] $bottom [expr {$s2 + 0.115}] $top
+    layout_rect metal1 [expr {$s1 - 0.115}] $bottom [expr {$s2 + 0.115}] $top
 }
 
 # local interconnect from a dummy's outer strip to the guard ring at x
@@ -756,7 +742,7 @@ proc stage3_dummy_tie {piece x} {
     lassign [dict get $piece diffusion] x1 y1 x2 y2
     set strip [expr {abs($x - $s1) < abs($x - $s2) ? $s1 : $s2}]
     set y [expr {($y1 + $y2) / 2.0}]
-    stage3_rect li $strip [expr {$y - 0.25}] $x [expr {$y + 0.25}]
+    layout_rect li $strip [expr {$y - 0.25}] $x [expr {$y + 0.25}]
 }
 
 # tap ring: tap 0.53 wide with a contact strip and local interconnect over it
@@ -774,17 +760,17 @@ proc stage3_ring {x1 y1 x2 y2 kind} {
         [list $x1 $y1 $x2 [expr {$y1 + 0.53}]] \
         [list $x1 [expr {$y2 - 0.53}] $x2 $y2]]
     foreach side $sides {
-        stage3_rect $tap {*}$side
-        stage3_rect li {*}$side
+        layout_rect $tap {*}$side
+        layout_rect li {*}$side
     }
     set cx1 [expr {$x1 + 0.265}]
     set cx2 [expr {$x2 - 0.265}]
     set cy1 [expr {$y1 + 0.265}]
     set cy2 [expr {$y2 - 0.265}]
-    stage3_rect $contact [expr {$cx1 - 0.085}] [expr {$cy1 + 0.4}] [expr {$cx1 + 0.085}] [expr {$cy2 - 0.4}]
-    stage3_rect $contact [expr {$cx2 - 0.085}] [expr {$cy1 + 0.4}] [expr {$cx2 + 0.085}] [expr {$cy2 - 0.4}]
-    stage3_rect $contact [expr {$cx1 + 0.4}] [expr {$cy1 - 0.085}] [expr {$cx2 - 0.4}] [expr {$cy1 + 0.085}]
-    stage3_rect $contact [expr {$cx1 + 0.4}] [expr {$cy2 - 0.085}] [expr {$cx2 - 0.4}] [expr {$cy2 + 0.085}]
+    layout_rect $contact [expr {$cx1 - 0.085}] [expr {$cy1 + 0.4}] [expr {$cx1 + 0.085}] [expr {$cy2 - 0.4}]
+    layout_rect $contact [expr {$cx2 - 0.085}] [expr {$cy1 + 0.4}] [expr {$cx2 + 0.085}] [expr {$cy2 - 0.4}]
+    layout_rect $contact [expr {$cx1 + 0.4}] [expr {$cy1 - 0.085}] [expr {$cx2 - 0.4}] [expr {$cy1 + 0.085}]
+    layout_rect $contact [expr {$cx1 + 0.4}] [expr {$cy2 - 0.085}] [expr {$cx2 - 0.4}] [expr {$cy2 + 0.085}]
 }
 
 # tap strip across a ring, bottom edge at y
@@ -792,14 +778,14 @@ proc stage3_tap_strip {x1 x2 y kind} {
     set tap [expr {$kind eq "n" ? "nsd" : "psd"}]
     set contact [expr {$kind eq "n" ? "nsc" : "psc"}]
     set y2 [expr {$y + 0.53}]
-    stage3_rect $tap $x1 $y $x2 $y2
-    stage3_rect li $x1 $y $x2 $y2
-    stage3_rect $contact [expr {$x1 + 0.665}] [expr {$y + 0.18}] [expr {$x2 - 0.665}] [expr {$y2 - 0.18}]
+    layout_rect $tap $x1 $y $x2 $y2
+    layout_rect li $x1 $y $x2 $y2
+    layout_rect $contact [expr {$x1 + 0.665}] [expr {$y + 0.18}] [expr {$x2 - 0.665}] [expr {$y2 - 0.18}]
 }
 
 # mcon strip down one ring side, under a rail
 proc stage3_ring_strap {x y1 y2} {
-    stage3_rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.6}] [expr {$x + 0.085}] [expr {$y2 - 0.6}]
+    layout_rect mcon [expr {$x - 0.085}] [expr {$y1 + 0.6}] [expr {$x + 0.085}] [expr {$y2 - 0.6}]
 }
 
 # metal3 pin on the top edge
@@ -808,14 +794,14 @@ proc stage3_pin {name x width top riser} {
     set x1 [expr {$x - $half}]
     set x2 [expr {$x + $half}]
     set y1 [expr {$top - 1.5}]
-    stage3_rect metal2 $x1 $y1 $x2 $top
+    layout_rect metal2 $x1 $y1 $x2 $top
     if {$riser eq "metal1"} {
         stage3_via1 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y1 + 0.6}]
     }
     stage3_via2 [expr {$x1 + 0.2}] [expr {$top - 0.85}] [expr {$x2 - 0.2}] [expr {$top - 0.2}]
-    stage3_rect metal3 $x1 $y1 $x2 $top
-    box values [stage3_grid $x1] [stage3_grid $y1] [stage3_grid $x2] [stage3_grid $top]
-    label $name FreeSans [stage3_grid 0.5] 0 0 0 c metal3
+    layout_rect metal3 $x1 $y1 $x2 $top
+    box values [layout_grid $x1] [layout_grid $y1] [layout_grid $x2] [layout_grid $top]
+    label $name FreeSans [layout_grid 0.5] 0 0 0 c metal3
     port make
 }
 
@@ -824,7 +810,7 @@ proc stage3_pin {name x width top riser} {
 proc stage3_crossing {x y_low y_high} {
     stage3_via1_at $x $y_low
     stage3_via1_at $x $y_high
-    stage3_rect metal1 [expr {$x - 0.18}] [expr {$y_low - 0.18}] [expr {$x + 0.18}] [expr {$y_high + 0.18}]
+    layout_rect metal1 [expr {$x - 0.18}] [expr {$y_low - 0.18}] [expr {$x + 0.18}] [expr {$y_high + 0.18}]
 }
 
 # BLOCK
@@ -891,7 +877,7 @@ proc draw_eo_stage3 {} {
     set ring_mid1 [expr {$ring_x1 + 0.265}]
     set ring_mid2 [expr {$ring_x2 - 0.265}]
 
-    stage3_clear eo_stage3
+    layout_clear eo_stage3
 
     # TAIL ROWS
     # nb bar on top, vss bar below, tail track across the middle
@@ -906,7 +892,7 @@ proc draw_eo_stage3 {} {
         lassign $placed left middle right
         set top [expr {$y + $tail_w}]
         stage3_extend [stage3_strips $middle even] [expr {$y - 0.95}] $y
-        stage3_rect metal1 [expr {[lindex [dict get $left strips] 0] - 0.115}] [expr {$y - 0.95}] \
+        layout_rect metal1 [expr {[lindex [dict get $left strips] 0] - 0.115}] [expr {$y - 0.95}] \
             [expr {$vss_x1 + 0.5}] [expr {$y - 0.45}]
         foreach dummy [list $left $right] {
             stage3_dummy_join $dummy [expr {$y - 0.45}]
@@ -942,7 +928,7 @@ proc draw_eo_stage3 {} {
     foreach piece [list $sf_a $sf_b $sf_c $sf_d] {
         stage3_extend [stage3_strips $piece even] [expr {$y - 0.95}] $y
     }
-    stage3_rect metal1 $vdd_x2 [expr {$y - 0.95}] \
+    layout_rect metal1 $vdd_x2 [expr {$y - 0.95}] \
         [expr {[lindex [dict get $dummy_b strips] end] + 0.115}] [expr {$y - 0.45}]
     foreach dummy [list $dummy_a $dummy_b] {
         stage3_dummy_join $dummy [expr {$y - 0.45}]
@@ -952,7 +938,7 @@ proc draw_eo_stage3 {} {
     set pbf_y [expr {($gy1 + $source_top) / 2.0}]
     stage3_via1_at [expr {$source_left + 0.3}] $pbf_y
     stage3_via1_at $pbf_x $pbf_y
-    stage3_rect metal2 $pbf_x [expr {$pbf_y - 0.18}] [expr {$source_left + 0.3}] [expr {$pbf_y + 0.18}]
+    layout_rect metal2 $pbf_x [expr {$pbf_y - 0.18}] [expr {$source_left + 0.3}] [expr {$pbf_y + 0.18}]
     set upper_y1 [expr {$top - 1.7}]
     set upper_y2 [expr {$top - 0.7}]
     set lower_y1 [expr {$y + 0.7}]
@@ -962,7 +948,7 @@ proc draw_eo_stage3 {} {
     set f2r_left [expr {$xc - 12.0}]
     set f2r_right [expr {$xc + 12.0}]
     stage3_track [concat [stage3_strips $sf_b odd] [stage3_strips $sf_c odd]] $upper_y1 $upper_y2
-    stage3_rect metal2 [expr {$f2r_left - 0.2}] $lower_y1 [expr {$f2r_right + 0.2}] $lower_y2
+    layout_rect metal2 [expr {$f2r_left - 0.2}] $lower_y1 [expr {$f2r_right + 0.2}] $lower_y2
     stage3_track [concat [stage3_strips $sf_a odd] [stage3_strips $sf_d odd]] $lower_y1 $lower_y2 \
         [expr {[lindex [stage3_strips $sf_a odd] 0] - 0.2}] [expr {[lindex [stage3_strips $sf_d odd] end] + 0.2}]
 
@@ -975,11 +961,11 @@ proc draw_eo_stage3 {} {
     set v2_y2 [expr {$v2_y1 + 0.4}]
     set cross_high [expr {$v2_y2 + 0.3 + 0.18}]
     foreach x [list $f2_left $f2_right] {
-        stage3_rect metal2 [expr {$x - 0.2}] $upper_y1 [expr {$x + 0.2}] $cross_low
+        layout_rect metal2 [expr {$x - 0.2}] $upper_y1 [expr {$x + 0.2}] $cross_low
         stage3_crossing $x $cross_low $cross_high
     }
     foreach x [list $f2r_left $f2r_right] {
-        stage3_rect metal2 [expr {$x - 0.2}] $lower_y1 [expr {$x + 0.2}] $cross_low
+        layout_rect metal2 [expr {$x - 0.2}] $lower_y1 [expr {$x + 0.2}] $cross_low
         stage3_crossing $x $cross_low $cross_high
     }
 
@@ -994,7 +980,7 @@ proc draw_eo_stage3 {} {
     foreach piece [list $mf_a $mf_b $mf_c $mf_d] {
         stage3_extend [stage3_strips $piece even] $top [expr {$top + 0.95}]
     }
-    stage3_rect metal1 [expr {[lindex [stage3_strips $mf_a even] 0] - 0.115}] [expr {$top + 0.45}] \
+    layout_rect metal1 [expr {[lindex [stage3_strips $mf_a even] 0] - 0.115}] [expr {$top + 0.45}] \
         [expr {$vss_x1 + 0.5}] [expr {$top + 0.95}]
     foreach dummy [list $dummy_a $dummy_b] {
         stage3_dummy_join $dummy $y
@@ -1008,12 +994,12 @@ proc draw_eo_stage3 {} {
     stage3_gate_bar [list $mf_d] bottom
     foreach {x track_y1 track_y2} [list $v2r_stub_a $v2r_y1 $v2r_y2 $xc $v2_y1 $v2_y2 $v2r_stub_d $v2r_y1 $v2r_y2] {
         set middle [expr {($track_y1 + $track_y2) / 2.0}]
-        stage3_rect metal1 [expr {$x - 0.18}] [expr {$middle - 0.18}] [expr {$x + 0.18}] $bar_y1
+        layout_rect metal1 [expr {$x - 0.18}] [expr {$middle - 0.18}] [expr {$x + 0.18}] $bar_y1
         stage3_via1_at $x $middle
     }
-    stage3_rect metal2 $v2_x $v2_y1 $xc $v2_y2
+    layout_rect metal2 $v2_x $v2_y1 $xc $v2_y2
     stage3_via1_at $v2_x [expr {($v2_y1 + $v2_y2) / 2.0}]
-    stage3_rect metal2 $v2r_stub_a $v2r_y1 $v2r_x $v2r_y2
+    layout_rect metal2 $v2r_stub_a $v2r_y1 $v2r_x $v2r_y2
     stage3_via1_at $v2r_x [expr {($v2r_y1 + $v2r_y2) / 2.0}]
     set track_y1 [expr {$y + ($dy2 - $dy1) / 2.0 - 0.6}]
     set track_y2 [expr {$track_y1 + 1.2}]
@@ -1025,9 +1011,9 @@ proc draw_eo_stage3 {} {
     set well2_y2 [expr {$ring2_y2 + 0.25}]
     stage3_ring $ring_x1 $ring2_y1 $ring_x2 $ring2_y2 n
     stage3_ring_strap $ring_mid1 $ring2_y1 $ring2_y2
-    stage3_rect nwell [expr {$ring_x1 - 0.25}] $well2_y1 [expr {$ring_x2 + 0.25}] $well2_y2
+    layout_rect nwell [expr {$ring_x1 - 0.25}] $well2_y1 [expr {$ring_x2 + 0.25}] $well2_y2
     foreach x [list $f2_left $f2_right $f2r_left $f2r_right] {
-        stage3_rect metal2 [expr {$x - 0.2}] $cross_high [expr {$x + 0.2}] $track_y2
+        layout_rect metal2 [expr {$x - 0.2}] $cross_high [expr {$x + 0.2}] $track_y2
     }
     set follow_track_y2 $track_y2
 
@@ -1044,12 +1030,12 @@ proc draw_eo_stage3 {} {
         stage3_extend [stage3_strips $piece even] $top [expr {$top + 0.95}]
     }
     set tail_hop [expr {[lindex [dict get $dummy_b strips] end] + 0.8}]
-    stage3_rect metal1 [expr {[lindex [stage3_strips $mn_a even] 0] - 0.115}] [expr {$top + 0.45}] \
+    layout_rect metal1 [expr {[lindex [stage3_strips $mn_a even] 0] - 0.115}] [expr {$top + 0.45}] \
         [expr {$tail_hop + 0.2}] [expr {$top + 0.95}]
     stage3_via1_at $tail_hop [expr {$top + 0.7}]
     stage3_via1_at $tail_x [expr {$top + 0.7}]
-    stage3_rect metal2 $tail_hop [expr {$top + 0.52}] $tail_x [expr {$top + 0.88}]
-    stage3_rect metal1 [expr {$tail_x - 0.2}] [lindex $tail_tracks 0] [expr {$tail_x + 0.2}] [expr {$top + 0.88}]
+    layout_rect metal2 $tail_hop [expr {$top + 0.52}] $tail_x [expr {$top + 0.88}]
+    layout_rect metal1 [expr {$tail_x - 0.2}] [lindex $tail_tracks 0] [expr {$tail_x + 0.2}] [expr {$top + 0.88}]
     foreach dummy [list $dummy_a $dummy_b] {
         stage3_dummy_join $dummy $y
     }
@@ -1060,7 +1046,7 @@ proc draw_eo_stage3 {} {
     stage3_gate_bar [list $mn_d] bottom
     set bar_middle [expr {($bar_y1 + $bar_y2) / 2.0}]
     foreach x [list $f2_left $f2_right $f2r_left $f2r_right] {
-        stage3_rect metal2 [expr {$x - 0.2}] $follow_track_y2 [expr {$x + 0.2}] $bar_middle
+        layout_rect metal2 [expr {$x - 0.2}] $follow_track_y2 [expr {$x + 0.2}] $bar_middle
         stage3_via1_at $x $bar_middle
     }
     set track_y1 [expr {$y + ($dy2 - $dy1) / 2.0 - 0.6}]
@@ -1088,7 +1074,7 @@ proc draw_eo_stage3 {} {
     foreach piece [list $mp_a $mp_b $mp_c $mp_d] {
         stage3_extend [stage3_strips $piece even] $top [expr {$top + 0.95}]
     }
-    stage3_rect metal1 $vdd_x2 [expr {$top + 0.45}] \
+    layout_rect metal1 $vdd_x2 [expr {$top + 0.45}] \
         [expr {[lindex [dict get $dummy_b strips] end] + 0.115}] [expr {$top + 0.95}]
     foreach dummy [list $dummy_a $dummy_b] {
         stage3_dummy_join $dummy [expr {$top + 0.45}]
@@ -1102,31 +1088,31 @@ proc draw_eo_stage3 {} {
     stage3_track [concat [stage3_strips $mp_b odd] [stage3_strips $mp_c odd]] $track_y1 $track_y2
     stage3_track [stage3_strips $mp_d odd] $track_y1 $track_y2
     foreach x [list [stage3_centre $mp_a] [stage3_centre $mp_d]] {
-        stage3_rect metal2 [expr {$x - 0.2}] $bar_middle [expr {$x + 0.2}] $track_y1
+        layout_rect metal2 [expr {$x - 0.2}] $bar_middle [expr {$x + 0.2}] $track_y1
         stage3_via1_at $x $bar_middle
     }
     foreach x [list $d3_left $d3_right] {
-        stage3_rect metal2 [expr {$x - 0.2}] $pair_track_y1 [expr {$x + 0.2}] $bar_middle
+        layout_rect metal2 [expr {$x - 0.2}] $pair_track_y1 [expr {$x + 0.2}] $bar_middle
         stage3_via1_at $x $bar_middle
     }
     foreach x [list [expr {$xc - 1.5}] [expr {$xc + 1.5}]] {
-        stage3_rect metal2 [expr {$x - 0.2}] $pair_track_y1 [expr {$x + 0.2}] $track_y2
+        layout_rect metal2 [expr {$x - 0.2}] $pair_track_y1 [expr {$x + 0.2}] $track_y2
     }
     set ring3_y2 [expr {$top + 0.95 + 0.5 + 0.53}]
     set well1_y2 [expr {$ring3_y2 + 0.25}]
     stage3_ring $ring_x1 $ring3_y1 $ring_x2 $ring3_y2 n
     stage3_ring_strap $ring_mid1 $ring3_y1 $ring3_y2
-    stage3_rect nwell [expr {$ring_x1 - 0.25}] $well1_y1 [expr {$ring_x2 + 0.25}] $well1_y2
+    layout_rect nwell [expr {$ring_x1 - 0.25}] $well1_y1 [expr {$ring_x2 + 0.25}] $well1_y2
 
     # RAILS AND SIDE LINES
     set block_top [expr {$well1_y2 + 2.5}]
-    stage3_rect metal1 $vdd_x1 $well2_y1 $vdd_x2 $block_top
-    stage3_rect metal1 $vss_x1 $tail_ring_y1 $vss_x2 $block_top
-    stage3_rect metal1 [expr {$v2_x - 0.2}] [expr {$v2_y1 - 0.1}] [expr {$v2_x + 0.2}] $block_top
-    stage3_rect metal1 [expr {$pbf_x - 0.2}] [expr {$pbf_y - 0.2}] [expr {$pbf_x + 0.2}] $block_top
-    stage3_rect metal1 [expr {$nb_x - 0.2}] $nb_bottom [expr {$nb_x + 0.2}] $block_top
-    stage3_rect metal1 [expr {$v2r_x - 0.2}] [expr {$v2r_y1 - 0.1}] [expr {$v2r_x + 0.2}] $block_top
-    stage3_rect metal2 [expr {$xc - 0.2}] $track_y1 [expr {$xc + 0.2}] $block_top
+    layout_rect metal1 $vdd_x1 $well2_y1 $vdd_x2 $block_top
+    layout_rect metal1 $vss_x1 $tail_ring_y1 $vss_x2 $block_top
+    layout_rect metal1 [expr {$v2_x - 0.2}] [expr {$v2_y1 - 0.1}] [expr {$v2_x + 0.2}] $block_top
+    layout_rect metal1 [expr {$pbf_x - 0.2}] [expr {$pbf_y - 0.2}] [expr {$pbf_x + 0.2}] $block_top
+    layout_rect metal1 [expr {$nb_x - 0.2}] $nb_bottom [expr {$nb_x + 0.2}] $block_top
+    layout_rect metal1 [expr {$v2r_x - 0.2}] [expr {$v2r_y1 - 0.1}] [expr {$v2r_x + 0.2}] $block_top
+    layout_rect metal2 [expr {$xc - 0.2}] $track_y1 [expr {$xc + 0.2}] $block_top
 
     # PINS
     stage3_pin v2 $v2_x 1.5 $block_top metal1
@@ -1152,31 +1138,8 @@ proc draw_eo_stage3 {} {
     save eo_stage3
 }
 
-proc output_box {x1 y1 x2 y2} {
-    set coords {}
-    foreach v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-                    [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {
-        lappend coords [format %.3fum [expr {round($v * 200.0) / 200.0}]]
-    }
-    box {*}$coords
-}
-
-proc output_paint {layer x1 y1 x2 y2} {
-    output_box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc output_fresh {cell} {
-    load $cell
-    box -2000um -2000um 2000um 2000um
-    select area
-    delete
-    select clear
-    box 0 0 0 0
-}
-
 proc output_device {cell type params} {
-    output_fresh $cell
+    layout_clear $cell
     sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
     save $cell
 }
@@ -1200,14 +1163,14 @@ proc output_ring {x1 y1 x2 y2 width} {
         [list $x2 $y1 [expr {$x2 + $width}] $y2]]
     foreach layer {psd li m1} {
         foreach band $bands {
-            output_paint $layer {*}$band
+            layout_rect $layer {*}$band
         }
     }
     set inset [expr {($width - 0.17) / 2.0}]
     foreach layer {psc viali} {
         foreach band $bands {
             lassign $band bx1 by1 bx2 by2
-            output_paint $layer [expr {$bx1 + $inset}] [expr {$by1 + $inset}] \
+            layout_rect $layer [expr {$bx1 + $inset}] [expr {$by1 + $inset}] \
                 [expr {$bx2 - $inset}] [expr {$by2 - $inset}]
         }
     }
@@ -1215,8 +1178,8 @@ proc output_ring {x1 y1 x2 y2 width} {
 
 # via1 on a 0.23 um source or drain column, with the metal1 widened to hold it
 proc output_column_via {x y1 y2} {
-    output_paint m1 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.06}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.06}]
-    output_paint via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    layout_rect m1 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.06}] [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.06}]
+    layout_rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
 proc output_ry {y sign rel} {
@@ -1226,15 +1189,15 @@ proc output_ry {y sign rel} {
 # metal1 to metal3 stack under a pin, labelled on metal3
 proc output_pin {name index x1 y1 x2 y2 {bottom m1}} {
     if {$bottom eq "m1"} {
-        output_paint m1 $x1 $y1 $x2 $y2
-        output_paint via1 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+        layout_rect m1 $x1 $y1 $x2 $y2
+        layout_rect via1 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     }
     if {$bottom ne "m3"} {
-        output_paint m2 $x1 $y1 $x2 $y2
-        output_paint via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+        layout_rect m2 $x1 $y1 $x2 $y2
+        layout_rect via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
     }
-    output_paint m3 $x1 $y1 $x2 $y2
-    output_box $x1 $y1 $x2 $y2
+    layout_rect m3 $x1 $y1 $x2 $y2
+    layout_box $x1 $y1 $x2 $y2
     label $name c metal3
     port make $index
 }
@@ -1299,7 +1262,7 @@ proc draw_eo_output {} {
         sink [expr {$rep_slot + 2}] $nf dummy [expr {$last_slot - 1}] 2]
     set slot0 [expr {$centre - $rep_slot * $sink_pitch}]
 
-    output_fresh eo_output
+    layout_clear eo_output
 
     # RESISTOR ARRAY
     set idx 0
@@ -1317,31 +1280,31 @@ proc draw_eo_output {} {
     set last_deg [lindex $res_at(deg) end]
 
     # vss and sdeg buses over the unit ends
-    output_paint m2 $first [expr {$bot_lo + 0.05}] [expr {$right - 0.2}] [expr {$bot_hi - 0.05}]
-    output_paint m3 0 0 $right [expr {$bot_hi - 0.05}]
-    output_paint m2 [expr {[lindex $res_at(deg) 0] - $res_pad_hw}] [expr {$top_lo + 0.05}] \
+    layout_rect m2 $first [expr {$bot_lo + 0.05}] [expr {$right - 0.2}] [expr {$bot_hi - 0.05}]
+    layout_rect m3 0 0 $right [expr {$bot_hi - 0.05}]
+    layout_rect m2 [expr {[lindex $res_at(deg) 0] - $res_pad_hw}] [expr {$top_lo + 0.05}] \
         [expr {$last_deg + $res_pad_hw}] [expr {$top_hi - 0.05}]
     foreach x $res_at(deg) {
-        output_paint via1 [expr {$x - 0.5}] [expr {$top_lo + 0.15}] [expr {$x + 0.5}] [expr {$top_hi - 0.15}]
+        layout_rect via1 [expr {$x - 0.5}] [expr {$top_lo + 0.15}] [expr {$x + 0.5}] [expr {$top_hi - 0.15}]
     }
     foreach x [concat $res_at(deg) $res_at(dummy)] {
-        output_paint via1 [expr {$x - 0.5}] [expr {$bot_lo + 0.15}] [expr {$x + 0.5}] [expr {$bot_hi - 0.15}]
+        layout_rect via1 [expr {$x - 0.5}] [expr {$bot_lo + 0.15}] [expr {$x + 0.5}] [expr {$bot_hi - 0.15}]
     }
     for {set i 0} {$i < [llength $res_roles] - 1} {incr i} {
         set x [expr {$res_x0 + ($i + 0.5) * $res_pitch}]
-        output_paint via2 [expr {$x - 0.15}] [expr {$bot_lo + 0.2}] [expr {$x + 0.15}] [expr {$bot_hi - 0.2}]
+        layout_rect via2 [expr {$x - 0.15}] [expr {$bot_lo + 0.2}] [expr {$x + 0.15}] [expr {$bot_hi - 0.2}]
     }
-    output_paint via2 [expr {$right - 2.8}] [expr {$bot_lo + 0.2}] [expr {$right - 0.4}] [expr {$bot_hi - 0.2}]
+    layout_rect via2 [expr {$right - 2.8}] [expr {$bot_lo + 0.2}] [expr {$right - 0.4}] [expr {$bot_hi - 0.2}]
 
     # dummy units shorted end to end
     foreach x $res_at(dummy) {
-        output_paint m1 [expr {$x - $res_pad_hw}] $bot_lo [expr {$x + $res_pad_hw}] $top_hi
+        layout_rect m1 [expr {$x - $res_pad_hw}] $bot_lo [expr {$x + $res_pad_hw}] $top_hi
     }
 
     # drain shift pair joined at the bottom
     set sh1 [lindex $res_at(sh1) 0]
     set sh2 [lindex $res_at(sh2) 0]
-    output_paint m1 $sh1 $bot_lo $sh2 $bot_hi
+    layout_rect m1 $sh1 $bot_lo $sh2 $bot_hi
 
     # replica source pair joined below the array
     set rep1 [lindex $res_at(rep1) 0]
@@ -1349,9 +1312,9 @@ proc draw_eo_output {} {
     set jump_lo [expr {$res_y - 23.75}]
     set jump_hi [expr {$res_y - 23.45}]
     foreach x [list $rep1 $rep2] {
-        output_paint m1 [expr {$x - 0.2}] $jump_lo [expr {$x + 0.2}] [expr {$bot_lo + 0.3}]
+        layout_rect m1 [expr {$x - 0.2}] $jump_lo [expr {$x + 0.2}] [expr {$bot_lo + 0.3}]
     }
-    output_paint m1 [expr {$rep1 - 0.2}] $jump_lo [expr {$rep2 + 0.2}] $jump_hi
+    layout_rect m1 [expr {$rep1 - 0.2}] $jump_lo [expr {$rep2 + 0.2}] $jump_hi
 
     # SINK AND REPLICA ROWS
     # Row 1 has its gate contacts on top, row 2 is flipped so the two replica
@@ -1391,8 +1354,8 @@ proc draw_eo_output {} {
             set cr [lindex $cols end]
             switch $kind {
                 sink {
-                    output_paint m2 [expr {$cl - 0.2}] $drain_lo [expr {$cr + 0.2}] $drain_hi
-                    output_paint m2 [expr {$cl - 0.2}] $source_lo [expr {$cr + 0.2}] $source_hi
+                    layout_rect m2 [expr {$cl - 0.2}] $drain_lo [expr {$cr + 0.2}] $drain_hi
+                    layout_rect m2 [expr {$cl - 0.2}] $source_lo [expr {$cr + 0.2}] $source_hi
                     set j 0
                     foreach c $cols {
                         if {$j % 2 == 0} {
@@ -1402,44 +1365,44 @@ proc draw_eo_output {} {
                         }
                         incr j
                     }
-                    output_paint m1 [expr {$gate0 - $sink_pad_hw}] [output_ry $y $sign $sink_pad_lo] \
+                    layout_rect m1 [expr {$gate0 - $sink_pad_hw}] [output_ry $y $sign $sink_pad_lo] \
                         [expr {$gate1 + $sink_pad_hw}] $far_hi
                     for {set g $gate0} {$g <= $gate1 + 0.01} {set g [expr {$g + $sink_pitch}]} {
-                        output_paint via1 [expr {$g - 0.13}] [output_ry $far_lo $sign 0.03] \
+                        layout_rect via1 [expr {$g - 0.13}] [output_ry $far_lo $sign 0.03] \
                             [expr {$g + 0.13}] [output_ry $far_hi $sign -0.03]
                     }
                 }
                 rep {
-                    output_paint m1 [expr {$x - $sink_pad_hw}] [output_ry $y $sign $sink_pad_lo] \
+                    layout_rect m1 [expr {$x - $sink_pad_hw}] [output_ry $y $sign $sink_pad_lo] \
                         [expr {$x + $sink_pad_hw}] $near_hi
-                    output_paint via1 [expr {$x - 0.13}] [output_ry $near_lo $sign 0.03] \
+                    layout_rect via1 [expr {$x - 0.13}] [output_ry $near_lo $sign 0.03] \
                         [expr {$x + 0.13}] [output_ry $near_hi $sign -0.03]
                 }
                 dummy {
                     set block_lo [output_ry $y $sign 1.645]
                     set block_hi [output_ry $y $sign 2.45]
-                    output_paint m1 [expr {$cl - $sink_col_hw}] $block_lo [expr {$cr + $sink_col_hw}] $block_hi
+                    layout_rect m1 [expr {$cl - $sink_col_hw}] $block_lo [expr {$cr + $sink_col_hw}] $block_hi
                     if {$cl < $centre} {
-                        output_paint m1 [expr {$cl - $sink_end - 0.7}] $block_lo $cl $block_hi
+                        layout_rect m1 [expr {$cl - $sink_end - 0.7}] $block_lo $cl $block_hi
                     } else {
-                        output_paint m1 $cr $block_lo [expr {$cr + $sink_end + 0.7}] $block_hi
+                        layout_rect m1 $cr $block_lo [expr {$cr + $sink_end + 0.7}] $block_hi
                     }
                 }
             }
         }
 
         # gate lines out to the margins
-        output_paint m2 $left_nrep $near_lo [expr {$centre + 0.15}] $near_hi
-        output_paint via1 [expr {$left_nrep + 0.07}] [output_ry $near_lo $sign 0.03] \
+        layout_rect m2 $left_nrep $near_lo [expr {$centre + 0.15}] $near_hi
+        layout_rect via1 [expr {$left_nrep + 0.07}] [output_ry $near_lo $sign 0.03] \
             [expr {$left_nrep + 0.33}] [output_ry $near_hi $sign -0.03]
         if {$row == 1} {
-            output_paint m2 $left_nsink $far_lo [expr {$right_nsink + $line_w}] $far_hi
+            layout_rect m2 $left_nsink $far_lo [expr {$right_nsink + $line_w}] $far_hi
         } else {
-            output_paint m2 $left_nsink $far_lo [expr {$centre - 1.5}] $far_hi
-            output_paint m2 [expr {$centre + 1.5}] $far_lo [expr {$right_nsink + $line_w}] $far_hi
+            layout_rect m2 $left_nsink $far_lo [expr {$centre - 1.5}] $far_hi
+            layout_rect m2 [expr {$centre + 1.5}] $far_lo [expr {$right_nsink + $line_w}] $far_hi
         }
         foreach lx [list $left_nsink $right_nsink] {
-            output_paint via1 [expr {$lx + 0.07}] [output_ry $far_lo $sign 0.03] \
+            layout_rect via1 [expr {$lx + 0.07}] [output_ry $far_lo $sign 0.03] \
                 [expr {$lx + 0.33}] [output_ry $far_hi $sign -0.03]
         }
         set far($row) [list $far_lo $far_hi]
@@ -1454,12 +1417,12 @@ proc draw_eo_output {} {
 
     # MARGIN LINES
     set sh_pad [expr {$res_y + 22.0}]
-    output_paint m1 $left_nrep $sh_pad [expr {$left_nrep + $line_w}] $pin_hi
-    output_paint m1 $left_nrepd $sh_pad [expr {$left_nrepd + $line_w}] [expr {$mid + 0.16}]
+    layout_rect m1 $left_nrep $sh_pad [expr {$left_nrep + $line_w}] $pin_hi
+    layout_rect m1 $left_nrepd $sh_pad [expr {$left_nrepd + $line_w}] [expr {$mid + 0.16}]
     set far_bottom [tcl::mathfunc::min {*}$far(2)]
     set far_top [tcl::mathfunc::max {*}$far(1)]
-    output_paint m1 $left_nsink $far_bottom [expr {$left_nsink + $line_w}] $pin_hi
-    output_paint m1 $right_nsink $far_bottom [expr {$right_nsink + $line_w}] $far_top
+    layout_rect m1 $left_nsink $far_bottom [expr {$left_nsink + $line_w}] $pin_hi
+    layout_rect m1 $right_nsink $far_bottom [expr {$right_nsink + $line_w}] $far_top
 
     # REPLICA WIRING
     # The replica drains and sources meet in the middle channel, nrepd leaves
@@ -1467,23 +1430,23 @@ proc draw_eo_output {} {
     set rep_cols [lindex [lsearch -index 0 -inline $piece(1) rep] 2]
     lassign $rep_cols rep_drain rep_source
     foreach c $rep_cols {
-        output_paint m1 [expr {$c - 0.15}] [expr {$row2 - $sink_diff_lo - 0.15}] \
+        layout_rect m1 [expr {$c - 0.15}] [expr {$row2 - $sink_diff_lo - 0.15}] \
             [expr {$c + 0.15}] [expr {$row1 + $sink_diff_lo + 0.15}]
-        output_paint via1 [expr {$c - 0.13}] [expr {$mid - 0.13}] [expr {$c + 0.13}] [expr {$mid + 0.13}]
+        layout_rect via1 [expr {$c - 0.13}] [expr {$mid - 0.13}] [expr {$c + 0.13}] [expr {$mid + 0.13}]
     }
-    output_paint m2 $left_nrepd [expr {$mid - 0.16}] [expr {$rep_drain + 0.13}] [expr {$mid + 0.16}]
-    output_paint via1 [expr {$left_nrepd + 0.07}] [expr {$mid - 0.13}] \
+    layout_rect m2 $left_nrepd [expr {$mid - 0.16}] [expr {$rep_drain + 0.13}] [expr {$mid + 0.16}]
+    layout_rect via1 [expr {$left_nrepd + 0.07}] [expr {$mid - 0.13}] \
         [expr {$left_nrepd + 0.33}] [expr {$mid + 0.13}]
     set jog_lo [expr {$res_y + 23.5}]
     set jog_hi [expr {$res_y + 23.8}]
-    output_paint m2 [expr {$rep_source - 0.13}] [expr {$jog_lo - 0.1}] [expr {$rep_source + 0.3}] [expr {$mid + 0.16}]
-    output_paint m1 [expr {$rep1 - 0.2}] $jog_lo [expr {$rep_source + 0.4}] $jog_hi
-    output_paint m1 [expr {$rep1 - 0.2}] [expr {$top_hi - 0.3}] [expr {$rep1 + 0.2}] $jog_hi
-    output_paint via1 [expr {$rep_source - 0.05}] [expr {$jog_lo + 0.02}] \
+    layout_rect m2 [expr {$rep_source - 0.13}] [expr {$jog_lo - 0.1}] [expr {$rep_source + 0.3}] [expr {$mid + 0.16}]
+    layout_rect m1 [expr {$rep1 - 0.2}] $jog_lo [expr {$rep_source + 0.4}] $jog_hi
+    layout_rect m1 [expr {$rep1 - 0.2}] [expr {$top_hi - 0.3}] [expr {$rep1 + 0.2}] $jog_hi
+    layout_rect via1 [expr {$rep_source - 0.05}] [expr {$jog_lo + 0.02}] \
         [expr {$rep_source + 0.21}] [expr {$jog_hi - 0.02}]
 
     # second replica unit to vss at the ring
-    output_paint m1 [expr {$rep2 - 0.3}] [expr {$top_hi - 0.3}] [expr {$rep2 + 0.3}] \
+    layout_rect m1 [expr {$rep2 - 0.3}] [expr {$top_hi - 0.3}] [expr {$rep2 + 0.3}] \
         [expr {$ring_y1 - $ring_width + 0.3}]
 
     # COMMON GATE
@@ -1491,9 +1454,9 @@ proc draw_eo_output {} {
     set cg_nf [dict get $cg_size nf]
     set cg_half [expr {$cg_nf / 2.0 * $cg_pitch}]
     set loop [expr {$cg_half + $cg_col_hw + 0.25}]
-    output_paint m2 [expr {$centre - $cg_half - 0.2}] [expr {$cg_y + 0.2}] \
+    layout_rect m2 [expr {$centre - $cg_half - 0.2}] [expr {$cg_y + 0.2}] \
         [expr {$centre + $cg_half + 0.2}] [expr {$cg_y + 2.3}]
-    output_paint m2 [expr {$centre - $cg_half - 0.2}] [expr {$cg_y - 2.3}] \
+    layout_rect m2 [expr {$centre - $cg_half - 0.2}] [expr {$cg_y - 2.3}] \
         [expr {$centre + $cg_half + 0.2}] [expr {$cg_y - 0.2}]
     for {set j 0} {$j <= $cg_nf} {incr j} {
         set c [expr {$centre + ($j - $cg_nf / 2.0) * $cg_pitch}]
@@ -1506,13 +1469,13 @@ proc draw_eo_output {} {
 
     # gate contacts alternate between top and bottom, so both straps are tied at the ends
     set strap_hi [expr {$cg_pad_lo + 0.34}]
-    output_paint m1 [expr {$centre - $loop - 0.3}] [expr {$cg_y + $cg_pad_lo}] \
+    layout_rect m1 [expr {$centre - $loop - 0.3}] [expr {$cg_y + $cg_pad_lo}] \
         [expr {$centre + $loop + 0.3}] [expr {$cg_y + $strap_hi}]
-    output_paint m1 [expr {$centre - $loop - 0.3}] [expr {$cg_y - $strap_hi}] \
+    layout_rect m1 [expr {$centre - $loop - 0.3}] [expr {$cg_y - $strap_hi}] \
         [expr {$centre + $loop + 0.3}] [expr {$cg_y - $cg_pad_lo}]
     foreach side {-1 1} {
         set lx [expr {$centre + $side * ($loop + 0.15)}]
-        output_paint m1 [expr {$lx - 0.15}] [expr {$cg_y - $strap_hi}] [expr {$lx + 0.15}] [expr {$cg_y + $strap_hi}]
+        layout_rect m1 [expr {$lx - 0.15}] [expr {$cg_y - $strap_hi}] [expr {$lx + 0.15}] [expr {$cg_y + $strap_hi}]
     }
 
     # CG RING
@@ -1520,7 +1483,7 @@ proc draw_eo_output {} {
     output_ring [expr {$centre - $cg_ring}] [expr {$cg_y - 3.4}] \
         [expr {$centre + $cg_ring}] [expr {$cg_y + 3.4}] $ring_width
     foreach dx {-12.5 12.5} {
-        output_paint m1 [expr {$centre + $dx - 0.5}] [expr {$ring_y2 + 0.2}] \
+        layout_rect m1 [expr {$centre + $dx - 0.5}] [expr {$ring_y2 + 0.2}] \
             [expr {$centre + $dx + 0.5}] [expr {$cg_y - 3.4 - 0.2}]
     }
 
@@ -1533,17 +1496,17 @@ proc draw_eo_output {} {
         foreach side {1 -1} {
             set x [expr {$centre + $side * ($sink_centre + $dx)}]
             if {$net eq "sdeg"} {
-                output_paint m3 [expr {$x - $half}] [expr {$top_lo + 0.05}] [expr {$x + $half}] [expr {$row1 - 0.355}]
-                output_paint via2 [expr {$x - $half + 0.1}] [expr {$top_lo + 0.15}] \
+                layout_rect m3 [expr {$x - $half}] [expr {$top_lo + 0.05}] [expr {$x + $half}] [expr {$row1 - 0.355}]
+                layout_rect via2 [expr {$x - $half + 0.1}] [expr {$top_lo + 0.15}] \
                     [expr {$x + $half - 0.1}] [expr {$top_hi - 0.15}]
                 foreach y [list $row1 $row2] sign {1 -1} {
-                    output_paint via2 [expr {$x - $half + 0.1}] [output_ry $y $sign -1.855] \
+                    layout_rect via2 [expr {$x - $half + 0.1}] [output_ry $y $sign -1.855] \
                         [expr {$x + $half - 0.1}] [output_ry $y $sign -0.455]
                 }
             } else {
-                output_paint m3 [expr {$x - $half}] [expr {$row2 - 1.645}] [expr {$x + $half}] $bar_hi
+                layout_rect m3 [expr {$x - $half}] [expr {$row2 - 1.645}] [expr {$x + $half}] $bar_hi
                 foreach y [list $row1 $row2] sign {1 -1} {
-                    output_paint via2 [expr {$x - $half + 0.1}] [output_ry $y $sign 0.145] \
+                    layout_rect via2 [expr {$x - $half + 0.1}] [output_ry $y $sign 0.145] \
                         [expr {$x + $half - 0.1}] [output_ry $y $sign 1.545]
                 }
                 lappend vg_x $x
@@ -1552,42 +1515,42 @@ proc draw_eo_output {} {
     }
     set vg_pin_x [tcl::mathfunc::max {*}$vg_x]
     set vg_left [tcl::mathfunc::min {*}$vg_x]
-    output_paint m3 [expr {$vg_left - $half}] $bar_lo [expr {$vg_pin_x + $half}] $bar_hi
-    output_paint m3 [expr {$vg_pin_x - $half}] $bar_lo [expr {$vg_pin_x + $half}] $pin_hi
+    layout_rect m3 [expr {$vg_left - $half}] $bar_lo [expr {$vg_pin_x + $half}] $bar_hi
+    layout_rect m3 [expr {$vg_pin_x - $half}] $bar_lo [expr {$vg_pin_x + $half}] $pin_hi
 
     set cg_strap 1.75
     foreach dx {-11.5 -5.75 0 5.75 11.5} net {vg out vg out vg} {
         set x [expr {$centre + $dx}]
         if {$net eq "vg"} {
-            output_paint m3 [expr {$x - $cg_strap}] $bar_lo [expr {$x + $cg_strap}] [expr {$cg_y - 0.2}]
-            output_paint via2 [expr {$x - $cg_strap + 0.1}] [expr {$cg_y - 2.2}] \
+            layout_rect m3 [expr {$x - $cg_strap}] $bar_lo [expr {$x + $cg_strap}] [expr {$cg_y - 0.2}]
+            layout_rect via2 [expr {$x - $cg_strap + 0.1}] [expr {$cg_y - 2.2}] \
                 [expr {$x + $cg_strap - 0.1}] [expr {$cg_y - 0.3}]
         } else {
-            output_paint m3 [expr {$x - $cg_strap}] [expr {$cg_y + 0.2}] [expr {$x + $cg_strap}] $pin_hi
-            output_paint via2 [expr {$x - $cg_strap + 0.1}] [expr {$cg_y + 0.3}] \
+            layout_rect m3 [expr {$x - $cg_strap}] [expr {$cg_y + 0.2}] [expr {$x + $cg_strap}] $pin_hi
+            layout_rect via2 [expr {$x - $cg_strap + 0.1}] [expr {$cg_y + 0.3}] \
                 [expr {$x + $cg_strap - 0.1}] [expr {$cg_y + 2.2}]
         }
     }
 
     # VSS STRAP
-    output_paint m3 [expr {$right - 3.5}] 0 $right $pin_hi
+    layout_rect m3 [expr {$right - 3.5}] 0 $right $pin_hi
     set stack_x1 [expr {$ring_x2 + 0.07}]
     set stack_x2 [expr {$ring_x2 + $ring_width - 0.07}]
-    output_paint m2 $ring_x2 [expr {$row2 - 1.5}] [expr {$ring_x2 + $ring_width}] [expr {$row1 + 1.5}]
-    output_paint via1 $stack_x1 [expr {$row2 - 1.4}] $stack_x2 [expr {$row1 + 1.4}]
-    output_paint via2 $stack_x1 [expr {$row2 - 1.4}] $stack_x2 [expr {$row1 + 1.4}]
+    layout_rect m2 $ring_x2 [expr {$row2 - 1.5}] [expr {$ring_x2 + $ring_width}] [expr {$row1 + 1.5}]
+    layout_rect via1 $stack_x1 [expr {$row2 - 1.4}] $stack_x2 [expr {$row1 + 1.4}]
+    layout_rect via2 $stack_x1 [expr {$row2 - 1.4}] $stack_x2 [expr {$row1 + 1.4}]
 
     # GATE ROUTE
     set gate_x [expr {$centre - 19.0}]
     set gate_lo [expr {$cg_y + $cg_pad_lo}]
     set gate_hi [expr {$cg_y + $strap_hi}]
-    output_paint via1 [expr {$centre - $loop - 0.26}] [expr {$gate_lo + 0.04}] \
+    layout_rect via1 [expr {$centre - $loop - 0.26}] [expr {$gate_lo + 0.04}] \
         [expr {$centre - $loop}] [expr {$gate_hi - 0.04}]
-    output_paint m2 [expr {$gate_x - 0.3}] $gate_lo [expr {$centre - $loop + 0.03}] $gate_hi
-    output_paint m2 [expr {$gate_x - 0.3}] $gate_lo [expr {$gate_x + 0.3}] $pin_hi
+    layout_rect m2 [expr {$gate_x - 0.3}] $gate_lo [expr {$centre - $loop + 0.03}] $gate_hi
+    layout_rect m2 [expr {$gate_x - 0.3}] $gate_lo [expr {$gate_x + 0.3}] $pin_hi
 
     # PINS
-    output_paint m1 $left_nsink $pin_lo 8.2 $pin_hi
+    layout_rect m1 $left_nsink $pin_lo 8.2 $pin_hi
     output_pin out 1 [expr {$centre - 7.5}] $pin_lo [expr {$centre + 7.5}] $pin_hi m3
     output_pin vg 2 [expr {$vg_pin_x - $half}] $pin_lo [expr {$vg_pin_x + $half}] $pin_hi m3
     output_pin gate 3 [expr {$gate_x - 0.8}] $pin_lo [expr {$gate_x + 0.8}] $pin_hi m2
