@@ -1,6 +1,8 @@
+SHELL := /bin/bash
 CORNER ?= tt_1v80_27
 CONFIG := signoff/elastic_ohm.toml
-BENCHES := function trim drift noise thd ac zvg loop step supply op recovery idle
+BENCHES := function trim drift model noise thd ac zvg loop step supply op recovery idle
+JOBS ?= $(shell nproc)
 BLOCKS := eo_stage1 eo_stage2 eo_stage3 eo_output eo_bias eo_rin
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
@@ -11,31 +13,53 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # The command benches call python3, so the environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim pex blocks check test signoff pending crossings results layout layout-png model datasheet sweep
+.PHONY: sim pex blocks check test signoff pending crossings results layout layout-png model datasheet sweep plots
 
 # PYTHON ENVIRONMENT
-$(VENV)/ready: requirements.txt
+$(VENV)/ready: requirements.txt pyproject.toml
 	@python3 -m venv $(VENV) || { echo "make: python3 -m venv failed; install python3-venv" >&2; exit 1; }
 	@$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@$(PYTHON) -m pip install -q --disable-pip-version-check -e .
 	@touch $@
 
 # DESIGN RUNS
 # sim runs the schematic of every block, pex the extracted core with the
-# other blocks on their schematics.
+# other blocks on their schematics. One signoff sim call runs every bench at
+# the corner, JOBS at a time with one ngspice thread each, and every row with
+# its mismatch samples, then prints one line for each row.
 define run_benches
-@missed=""; \
-for bench in $(BENCHES); do \
-  echo "== $$bench at $(CORNER)"; \
-  signoff sim $(CONFIG) $$bench --corner $(CORNER) $(1) --samples 0 || missed="$$missed $$bench"; \
-done; \
-if [ -n "$$missed" ]; then echo "make $@: a row missed or a run failed in:$$missed" >&2; exit 1; fi
+@mkdir -p build/sim
+signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) $(1) -j $(JOBS) --out build/sim/$(CORNER)$(2) 2>&1 | tee build/sim/$(CORNER)$(2).log; \
+status=$${PIPESTATUS[0]}; echo "make $@: $$(grep -c '^row .*, met' build/sim/$(CORNER)$(2).log) rows met at $(CORNER), \
+$$(grep '^row ' build/sim/$(CORNER)$(2).log | grep -vc ', met') missed, not measured or reported; runs in build/sim/$(CORNER)$(2)"; exit $$status
 endef
 
 sim: $(VENV)/ready
-	$(call run_benches,--schematic)
+	$(call run_benches,--schematic,_schematic)
 
 pex: $(VENV)/ready layout
-	$(call run_benches,)
+	$(call run_benches,,_extracted)
+
+# MODEL
+# The model bench's block runs at one corner, on the extracted core, and the
+# fitted parameters and agreement figures that it printed.
+model: $(VENV)/ready layout
+	@mkdir -p build/model
+	@signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER) > build/model/$(CORNER).log 2>&1; status=$$?; \
+	grep -h ' = ' build/model/$(CORNER)/spec/model/$(CORNER)/command.log || cat build/model/$(CORNER).log; \
+	grep '^row ' build/model/$(CORNER).log; exit $$status
+
+# SWEEP AND DATASHEET
+# sweep takes about 15 minutes on 8 cores and rewrites doc/sweep.json;
+# datasheet rewrites doc/datasheet.md and doc/plots/ from the last runs.
+sweep: $(VENV)/ready layout
+	$(PYTHON) tools/sweep.py "make sweep at commit $$(git rev-parse --short HEAD)"
+
+plots: $(VENV)/ready
+	$(PYTHON) tools/plots.py
+
+datasheet: plots
+	$(PYTHON) tools/datasheet.py
 
 # LAYOUT
 # Magic draws the core from layout/eo_core.tcl into build/layout.
@@ -65,10 +89,13 @@ check: test signoff pending
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
 
+# Each run leaves a label that the datasheet quotes.
 signoff: $(VENV)/ready layout
+	@mkdir -p build/labels
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
+	  echo "signoff run at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)" > build/labels/$$(basename $$config .toml).txt; \
 	done
 
 pending:
@@ -83,6 +110,7 @@ results: $(VENV)/ready layout
 	$(PYTHON) tools/schematic_config.py
 	@signoff run build/schematic/elastic_ohm_schematic.toml || \
 	  echo "make results: rows fail or stay open on the schematic (its pending list is not read); the table shows them"
+	@mkdir -p build/labels && echo "signoff run at commit $$(git rev-parse --short HEAD)" > build/labels/elastic_ohm_schematic.txt
 	$(PYTHON) tools/results_table.py "signoff run at commit $$(git rev-parse --short HEAD)" \
 	  build/signoff/elastic_ohm_schematic/spec/values.csv build/signoff/elastic_ohm/spec/values.csv
 
@@ -91,6 +119,4 @@ results: $(VENV)/ready layout
 crossings: $(VENV)/ready
 	$(PYTHON) tools/crossings.py "make crossings at commit $$(git rev-parse --short HEAD)"
 
-model datasheet sweep:
-	@echo "make $@: not built yet; see signoff/pending" >&2
-	@exit 1
+

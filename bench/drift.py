@@ -1,24 +1,24 @@
 """Transconductance drift: trimmed at 27 C, then run at -40 C and 85 C with the
 code held."""
 
-from elastic_ohm import bench
-from elastic_ohm.figures import drift_pct
+from bench import decks
+from bench.figures import drift_pct
 
 TEMPERATURES = {"m40": -40, "85": 85}
 
 
 def main():
-    code = bench.trimmed_code("drift at 27 C", setup="option temp=27")
+    code = decks.trimmed_code("drift at 27 C", setup="option temp=27")
 
     # CODE HELD OVER TEMPERATURE
-    lines = [bench.set_code(code), "option temp=27", bench.dc_readings("t27", (0.5, 1.5))]
+    lines = [decks.set_code(code), "option temp=27", decks.dc_readings("t27", (0.5, 1.5))]
     for label, celsius in TEMPERATURES.items():
-        lines += [f"option temp={celsius}", bench.dc_readings(f"t{label}", (0.5, 1.5))]
+        lines += [f"option temp={celsius}", decks.dc_readings(f"t{label}", (0.5, 1.5))]
     expect = [f"t{label}_{q}{i}" for label in ("27", *TEMPERATURES) for q in ("vin", "iout") for i in (0, 1)]
-    values = bench.run(bench.deck("drift: transconductance over temperature", "\n".join(lines)), "drift", expect)
+    values = decks.run(decks.deck("drift: transconductance over temperature", "\n".join(lines)), "drift", expect)
 
-    at_27 = bench.conductance(values, "t27")
-    others = {label: bench.conductance(values, f"t{label}") for label in TEMPERATURES}
+    at_27 = decks.conductance(values, "t27")
+    others = {label: decks.conductance(values, f"t{label}") for label in TEMPERATURES}
     print(f"code = {code}")
     for label, conductance in others.items():
         print(f"gm_change_{label}_pct = {(conductance / at_27 - 1) * 100:.4f}")
@@ -26,4 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    bench.command(main, "drift")
+    decks.command(main, "drift")

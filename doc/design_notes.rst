@@ -54,3 +54,13 @@ Drawn core and extraction
 * **Headroom of -0.06 V on the extracted core.** The op bench judged the layout dummies, whose drain, gate and source sit on one rail. The headroom measurement now leaves out every device with its drain on its source and no current, and prints how many.
 * **Blocks placed twice.** Magic reads a cell from disk when it loads it, so a second build in the same folder added the blocks again at their new places, and DRC found poly spacing errors and the substrate shorted to vdd. make layout now starts from an empty folder.
 * **Cm2 tied to v1 makes the loop more stable.** The planted slip leaves one 2 pF Miller capacitor around stages 2 and 3. core_loop at tt_1v80_27 then read 112 degrees and a gain margin of 43 dB, while Z_vg rose to 5.25 Ohm, because the loop gain at 1 MHz falls by about 11 dB. The fault is therefore caught by the zvg row and not by phase_margin.
+
+Error and noise model
+---------------------
+
+The model (elastic_ohm/model.py) is fitted at each corner by the model bench from block runs on the extracted core: a slow input ramp for the resistor and the common-gate V_GS against current, the loop gain broken at the vgs pin, the impedance at vg with the loop open, the amplifier's input noise with the loop open, the noise at the sink gate, and one sink finger at the sink's bias with and without its share of the degeneration.
+
+* **A DC sweep took six minutes.** With the kit's compatibility mode every point of a DC sweep of the whole circuit fell back to gmin stepping (about 1.5 s a point, 241 points). A 100 us transient ramp from 0.4 to 1.6 V gives the same curves in about 3 s. Its capacitive currents are nA against the mA of the signal.
+* **Loop-gain fit 1.9 dB and 11 degrees off.** The nested Miller transfer function with one parasitic pole left the measured loop gain's extra phase (3 degrees at 1 MHz, 27 degrees at 10 MHz) unexplained, and the model's Z_vg at 1 MHz read 1.79 Ohm against 1.46 Ohm on the transistors (tt_1v80_27). A pole-zero doublet with the zero an octave above the pole, as a current mirror gives, fits at 8.5 MHz, which is where the stage-1 mirror sits. The fit is now 0.2 dB and 1.2 degrees rms from 100 kHz to 100 MHz, and Z_vg agrees within 0.06 dB.
+* **Noise analysis without an input source.** ngspice refuses .noise from a source with no AC value and then aborts the next analysis after a failed operating point. The closed-loop deck gives the input source ac 1 and sets its AC magnitude to zero for the impedance run.
+* **The model reads 0.7 to 0.8 dB below the transistors** (model bench at tt_1v80_27, ff_1v98_85 and ss_1v62_85). Its sum leaves out the common-gate device, stages 2 and 3 and the bias lines to the tails and followers, which the loop holds down, and it counts the trim switches and resistor heads as part of one thermal input resistance. We have not split the transistors' noise by source on the extracted core, whose devices are renumbered.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reading the specification and the plan and working concrete cases through it. A second reading of the plan added four cases (S1 to S4). A reading of the first cut's netlists and single-bench runs at the corners and crossings, and a set-up from a fresh clone, added five more (C1 to C5). Each line gives the failing case, its severity, the fix, and the test or run that covers it now. Figures named "the sign-off run" come from ``signoff run signoff/elastic_ohm.toml`` at commit f3c7acc, on the extracted core with the bias block and the input resistor on their schematics.
+The plan was reviewed before any circuit work by reading the specification and the plan and working concrete cases through it. A second reading of the plan added four cases (S1 to S4). A reading of the first cut's netlists and single-bench runs at the corners and crossings, and a set-up from a fresh clone, added five more (C1 to C5). A trial of the working day as a new user would meet it added U1 and U2, and the error and noise model added M1 and M2. Each line gives the failing case, its severity, the fix, and the test or run that covers it now. Figures named "the sign-off run" come from ``signoff run signoff/elastic_ohm.toml`` at commit f3c7acc, on the extracted core with the bias block and the input resistor on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The planned fault (sink resistor cut to a third) moves the noise too little for CI to catch it.
      - breaks the fault check
      - The fault becomes the sink-gate filter capacitor left open.
-     - [[fault]] filter_cap_open, caught by the noise row (110.9 nV/rtHz at tt_1v80_27 in a ``signoff sim`` of the patched noise bench on the schematic).
+     - [[fault]] filter_cap_open, caught by the noise row (110.9 nV/rtHz at tt_1v80_27 in a ``signoff sim`` of the patched noise bench on the schematic), and filter_cap_open_model, caught by model_noise_level (the model's sink-gate term rose from 3.6 to 94 nV/rtHz and its total to 96 nV/rtHz against 99 nV/rtHz on the transistors, ``signoff sim`` of the patched model bench at tt_1v80_27 on the extracted core).
    * - R6
      - The amplifier bandwidth gm1 / (2 pi Cm1) is passed through the follower at about 0.8, so Z_vg at ff_1v98_85 reaches the 4 Ohm limit.
      - breaks a row
@@ -102,3 +102,23 @@ The plan was reviewed before any circuit work by reading the specification and t
      - breaks the set-up
      - ``make sim`` and ``make check`` build build/venv from requirements.txt themselves, and .ci/run calls ``make check`` alone.
      - .ci/run on a fresh clone with an empty HOME.
+   * - U1
+     - Tester exports that a production tester plausibly writes broke the trim solver. A UTF-8 byte-order mark, a header with spaces or capitals, or an extra column (part id, site, temperature) was refused as wrong columns. A comment line, decimal commas or a file not in UTF-8 ended in a Python traceback. Currents in mA read as a resistance of 0.0011 of nominal, negative currents (the other sign convention) were reported as a clipped output, ``--help`` was taken as a file name, and a 100 MB file took 13 s and 1.7 GB before it was refused.
+     - breaks production trim
+     - The solver accepts a byte-order mark, header names in any case with spaces, extra columns and comment lines. It refuses in one line each a decimal comma, text that is not UTF-8, currents that look like mA, both currents negative and a file over 64 kB (checked before reading). ``--help`` prints the usage and the file format. The README gives the file format, units, sign and accepted window.
+     - tests/test_trim.py, one case each in tests/cases/, each refusal checked for exit status 1, one stderr line and no traceback; the 100 MB file is built at test time and refused after 64 kB read.
+   * - U2
+     - ``python -m elastic_ohm.trim`` failed outside the repository root with "No module named elastic_ohm".
+     - breaks the set-up
+     - pyproject.toml makes the product code a package, and the Makefile installs it into build/venv. Product code (trim solver and model) alone stays in elastic_ohm/, the benches' Python in bench/.
+     - tests/test_trim.py runs the solver from another folder.
+   * - M1
+     - A model that leaves out a noise source, or fits its loop gain poorly, can read low and still look plausible.
+     - breaks the model row
+     - The model bench compares the model's input noise with the transistors' .noise at 1 MHz at every corner (model_noise, 1.5 dB or less), and prints the agreement of Z_vg and THD at 1 and 10 MHz.
+     - model_noise at five corners; the planted fault model_reads_low (the stage-1 term left out of the sum) must fail it.
+   * - M2
+     - The sink-gate filter capacitor left unconnected must move the model as well as the transistors, or the model would hide the slip.
+     - breaks the fault check
+     - The model's sink-gate term is the noise at the sink gate, fitted as a low-pass with its own corner from the bias block run, times the sink's degenerated transconductance from the sink-finger run. The project row model_noise_level holds the model's own noise prediction to 30 nV/rtHz.
+     - Planted fault filter_cap_open_model must fail model_noise_level, beside filter_cap_open on the transistors' noise row.

@@ -1,1 +1,1 @@
-"""Trim solver, bench helpers and measurements of the elastic-ohm transconductor."""
+"""Trim solver and error and noise model of the elastic-ohm transconductor."""

@@ -1,6 +1,6 @@
 import pytest
 
-from elastic_ohm import figures
+from bench import figures
 
 
 def test_error_is_a_magnitude():

@@ -1,6 +1,6 @@
 import pytest
 
-from elastic_ohm import headroom
+from bench import headroom
 
 LISTING = """
  BSIM4v5: Berkeley Short Channel IGFET Model-4

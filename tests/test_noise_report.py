@@ -1,6 +1,6 @@
 import pytest
 
-from elastic_ohm import noise_report
+from bench import noise_report
 
 LISTING = """frequency = 1.000000e+06
 inoise_spectrum = 2.0e-08

@@ -28,12 +28,19 @@ def setting(name):
     return value
 
 
+def folder():
+    return Path(setting("SIGNOFF_DIR"))
+
+
 def corner_temperature():
     return float(setting("SIGNOFF_TEMP"))
 
 
-def deck(title, control, source="dc 1.0"):
-    """A whole-circuit deck around elastic_ohm with the bench fixture."""
+WHOLE = "Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 elastic_ohm"
+
+
+def deck(title, control, source="dc 1.0", circuit=WHOLE):
+    """A deck around elastic_ohm, or the lines given in circuit, with the bench fixture."""
     return "\n".join([
         title,
         f".include {setting('SIGNOFF_HEADER')}",
@@ -42,7 +49,7 @@ def deck(title, control, source="dc 1.0"):
         f".include {ROOT / 'circuit' / 'elastic_ohm.spice'}",
         f".include {ROOT / 'bench' / 'fixture.spice'}",
         f"Vinput vin_drive 0 {source}",
-        "Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 elastic_ohm",
+        circuit.strip(),
         ".control",
         "set num_threads=1",
         control.strip(),
@@ -125,11 +132,13 @@ def tester_file(values, prefix, path):
     return path
 
 
-def trimmed_code(title, setup=""):
-    """Tester readings at code 0 through the fixture, then the product solver's code."""
-    readings = run(deck(f"{title}: tester readings at code 0", "\n".join([setup, set_code(0), dc_readings("tester", (0.7, 1.5))])),
-                   "tester", ["tester_vin0", "tester_iout0", "tester_vin1", "tester_iout1"])
-    return trim.solve(tester_file(readings, "tester", Path(setting("SIGNOFF_DIR")) / "tester.csv"))
+def trimmed_code(title, setup="", readings=False):
+    """Tester readings at code 0 through the fixture, then the product solver's code
+    (and the readings, if asked for)."""
+    values = run(deck(f"{title}: tester readings at code 0", "\n".join([setup, set_code(0), dc_readings("tester", (0.7, 1.5))])),
+                 "tester", ["tester_vin0", "tester_iout0", "tester_vin1", "tester_iout1"])
+    code = trim.solve(tester_file(values, "tester", folder() / "tester.csv"))
+    return (code, values) if readings else code
 
 
 def command(main, name):

@@ -49,7 +49,7 @@ def contributions(text):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) not in (1, 2):
-        print("usage: python -m elastic_ohm.noise_report LISTING [COUNT]", file=sys.stderr)
+        print("usage: python -m bench.noise_report LISTING [COUNT]", file=sys.stderr)
         return 2
     path = Path(argv[0])
     if not path.is_absolute() and os.environ.get("SIGNOFF_DIR"):

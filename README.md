@@ -99,36 +99,81 @@ In the sign-off run at commit f3c7acc, `signoff run signoff/eo_core.toml` found 
 
 ## Trim
 
-The tester reads the output current with code 0 in force at 0.7 V and 1.5 V on the vin pin, and `python -m elastic_ohm.trim tester.csv` prints the code. The file has the columns vin_v, iout_a and code. The solver refuses a file with a missing or extra reading, a non-number, a code other than 0, a 1.5 V reading under 0.1 mA (a clipped output) or a resistance outside 0.8125 to 1.20 of nominal.
+The tester reads the output current with code 0 in force at 0.7 V and 1.5 V on the vin pin, and the solver prints the code that brings the conductance closest to 0.5 mS, with the levels of trim4 down to trim0.
+
+```
+$ python -m elastic_ohm.trim tester.csv
+code 23 (trim4..trim0 = 10111)
+```
+
+`make sim` and `make check` install the package into build/venv, so `build/venv/bin/python -m elastic_ohm.trim` runs from any folder. Without that environment, PYTHONPATH must point to the repository root, or the script can be run as `python elastic_ohm/trim.py tester.csv`.
+
+A file holds the two readings of one part and is at most 64 kB. It is UTF-8 text (a byte-order mark is allowed) with one header line and comma-separated fields, and numbers take a point as the decimal mark. Lines starting with `#` and blank lines are skipped. Header names are read without regard to case or surrounding spaces, and columns other than the three below are ignored.
+
+| Column | Unit | Contents |
+|---|---|---|
+| vin_v | V | voltage measured at the vin pin (not the source setting), within 0.05 V of 0.7 V or 1.5 V |
+| iout_a | A | output current, positive into the out pin |
+| code | | trim code during the reading, which must be 0 |
+
+A refused file gets exactly one line on stderr, starting with `trim:`. The solver refuses:
+
+- a file it cannot read, a file over 64 kB, or text that is not UTF-8
+- a required column that is missing or appears twice
+- a missing or extra reading, a non-number, a non-finite value or a code other than 0
+- a decimal comma, or fields separated by semicolons or tabs
+- currents that look like mA (10 mA to 10 A) or are both negative, because rescaling or flipping them would hide a wrong tester setup
+- a 1.5 V reading under 0.1 mA (a clipped output)
+- a resistance outside 0.8125 to 1.20 of nominal
+
+| Exit status | Meaning |
+|---|---|
+| 0 | code printed on stdout |
+| 1 | file refused |
+| 2 | usage error, such as an unknown option |
+
+`-h` or `--help` prints the usage and the file format.
 
 ## Working with the project
 
 The project needs ngspice 45, Magic, netgen and KLayout, the sky130A PDK under `$PDK_ROOT`, Python 3 with its venv module, and the sign-off tool `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
-Both commands below make their own Python environment in build/venv on first use, from `requirements.txt` (pytest for now, numpy and scipy once the error and noise model imports them), so a fresh clone needs nothing else.
+Both commands below make their own Python environment in build/venv on first use, from `requirements.txt` (numpy, scipy, matplotlib and pytest) and the project's own package, so a fresh clone needs nothing else.
 
 ```
-make sim CORNER=tt_1v80_27    # every bench at one corner, eo_core on its schematic
+make sim CORNER=tt_1v80_27    # every bench at one corner, every block on its schematic
 make check                    # pytest, signoff run on each configuration, the pending list
 ```
+
+The working day has five targets. Times are wall-clock on 8 cores, measured at the commit that the results table names.
+
+| Target | Needs | What it does | Time |
+|---|---|---|---|
+| `make sim CORNER=...` | nothing built | every bench at the corner on the schematic, JOBS at a time (default: the core count) with one ngspice thread each, every row with its mismatch samples, then one line a row and a count of rows met | SIM_TIME |
+| `make pex CORNER=...` | `make layout` (run by the target) | the same on the extracted core | PEX_TIME |
+| `make model CORNER=...` | `make layout` | the model bench at the corner: fitted parameters and the agreement of noise, Z_vg and THD with the transistors | MODEL_TIME |
+| `make sweep` | `make layout` | THD from 100 kHz to 20 MHz at every corner and trim yield over 300 samples at two corners, transistors against the model, written to doc/sweep.json | SWEEP_TIME |
+| `make datasheet` | the last `make check` (or `make signoff`), `make results` and `make sweep` | doc/datasheet.md and doc/plots/ from those runs | seconds |
+
+Other targets:
 
 | Target | What it does | Time on 8 cores |
 |---|---|---|
 | `make layout` | draws eo_core from layout/eo_core.tcl into build/layout (Magic, GDS too) | seconds |
-| `make pex CORNER=ff_1v98_85` | the benches of `make sim` on the extracted core | about four minutes |
 | `make blocks` | the short testbench of each block at the typical corner | seconds |
-| `make results` | every row with eo_core on its schematic, then the table below from that run and the last sign-off run | about two minutes |
+| `make results` | every row with eo_core on its schematic, then the table above from that run and the last sign-off run | RESULTS_TIME |
 | `make crossings` | the op, zvg and loop benches at 36 corner crossings, written to doc/crossings.rst | about a minute |
 | `make layout-png` | renders doc/eo_core_layout.png from the GDS | seconds |
 
-`make model`, `make datasheet` and `make sweep` stop with a message until those parts are built.
+The design has no logic, because the trim bits are static pins. There is therefore no RTL, no logic testbench and no OpenROAD flow.
 
 | Folder | Contents |
 |---|---|
 | circuit/ | one block a file, hand-written SPICE, and the levels above (eo_core, elastic_ohm) |
 | layout/ | the Magic Tcl script that draws eo_core from the kit's device generators |
-| bench/ | sign-off decks and command benches, and bench/blocks/ with each block's own testbench |
-| elastic_ohm/ | trim solver and the measurements that benches call |
+| bench/ | sign-off decks, command benches and the Python that they run, bench/blocks/ with each block's own testbench, and bench/drift_attempts/ with the drift compensation decks |
+| elastic_ohm/ | product code: the trim solver and the error and noise model |
+| tools/ | the scripts behind make results, crossings, sweep, datasheet and the plots |
 | signoff/ | sign-off configurations (elastic_ohm, eo_core), the locked limits and the pending list |
-| doc/ | design review table, design notes, corner crossings and the layout picture |
+| doc/ | datasheet, design review table, design notes, drift note, corner crossings, sweep results and the plots |
 | tests/ | pytest tests, with own inputs in tests/cases/ and the planted faults in tests/faults/ |
