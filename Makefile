@@ -53,7 +53,7 @@ model: $(VENV)/ready layout
 # sweep takes about 15 minutes on 8 cores and rewrites doc/sweep.json;
 # datasheet rewrites doc/datasheet.md and doc/plots/ from the last runs.
 sweep: $(VENV)/ready layout
-	$(PYTHON) tools/sweep.py "make sweep at commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) tools/sweep.py "make sweep at commit $$(git describe --always --dirty)"
 
 plots: $(VENV)/ready
 	$(PYTHON) tools/plots.py
@@ -92,10 +92,11 @@ test: $(VENV)/ready
 # Each run leaves a label that the datasheet quotes.
 signoff: $(VENV)/ready layout
 	@mkdir -p build/labels
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	@label="signoff run at commit $$(git describe --always --dirty 2>/dev/null || echo unknown)"; \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
-	  echo "signoff run at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)" > build/labels/$$(basename $$config .toml).txt; \
+	  echo "$$label" > build/labels/$$(basename $$config .toml).txt; \
 	done
 
 pending:
@@ -108,15 +109,15 @@ pending:
 # and the last signoff run of signoff/elastic_ohm.toml on the extracted core.
 results: $(VENV)/ready layout
 	$(PYTHON) tools/schematic_config.py
+	@mkdir -p build/labels && echo "signoff run at commit $$(git describe --always --dirty)" > build/labels/elastic_ohm_schematic.txt
 	@signoff run build/schematic/elastic_ohm_schematic.toml || \
 	  echo "make results: rows fail or stay open on the schematic (its pending list is not read); the table shows them"
-	@mkdir -p build/labels && echo "signoff run at commit $$(git rev-parse --short HEAD)" > build/labels/elastic_ohm_schematic.txt
-	$(PYTHON) tools/results_table.py "signoff run at commit $$(git rev-parse --short HEAD)" \
+	$(PYTHON) tools/results_table.py "$$(cat build/labels/elastic_ohm_schematic.txt) (schematic) and $$(cat build/labels/elastic_ohm.txt) (extracted)" \
 	  build/signoff/elastic_ohm_schematic/spec/values.csv build/signoff/elastic_ohm/spec/values.csv
 
 # CORNER CROSSINGS
 # Not part of make check. It takes about a minute on 8 cores and rewrites doc/crossings.rst.
 crossings: $(VENV)/ready
-	$(PYTHON) tools/crossings.py "make crossings at commit $$(git rev-parse --short HEAD)"
+	$(PYTHON) tools/crossings.py "make crossings at commit $$(git describe --always --dirty)"
 
 
