@@ -22,7 +22,7 @@ elastic-ohm is a trimmed 0.5 mS voltage-to-current converter hard macro on SKY13
 The core (eo_core: the three stages, the common-gate device, the sink with its replica and degeneration) is drawn in Magic and every row is signed on its extracted layout, with the bias block and the input resistor on their schematics. `signoff run signoff/eo_core.toml` checks DRC in Magic and KLayout, LVS in netgen, and the loop of the core alone. The table gives each row on the schematic and on the extracted core side by side.
 
 <!-- results: begin -->
-Worst figure of each row at each corner, schematic / extracted core, from signoff run at commit f3c7acc. The margin is that of the worst extracted figure to its limit.
+Worst figure of each row at each corner, schematic / extracted core, from signoff run at commit 374faee (schematic) and signoff run at commit 374faee (extracted). The margin is that of the worst extracted figure to its limit.
 
 | Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh | Margin |
 |---|---|---|---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Worst figure of each row at each corner, schematic / extracted core, from signof
 | phase_margin | >= 50 | deg | 61.94 / 56.34 | 63.39 / 58.11 | 58.33 / 52.48 | 63.76 / 58.4 | 62.87 / 57.63 | 2.48 |
 | gm_trimmed | <= 1 | % | 0.2564 / 0.2929 | 0.3405 / 0.7123 | 0.2394 / 0.3505 | 0.705 / 0.5798 | 0.3506 / 0.6489 | 0.288 |
 | supply_current | <= 1.1 | mA | 0.8782 / 0.8782 | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | 0.222 |
-| model_noise | <= 1.5 | dB | not measured / not measured | not measured / not measured | not measured / not measured | not measured / not measured | not measured / not measured | none |
+| model_noise | <= 1.5 | dB | 0.7208 / 0.7405 | 0.705 / 0.7223 | 0.7469 / 0.7685 | 0.6945 / 0.7155 | 0.7017 / 0.7253 | 0.732 |
 | gm_untrimmed (stretch) | reported | % | 0.2564 / 0.2929 | 9.157 / 9.19 | 12.88 / 12.96 | 14.51 / 14.54 | 15.81 / 15.84 | none |
 | thd_10mhz (stretch) | <= -45 | dB | -46.32 / -44.84 | -47.11 / -45.57 | -45.9 / -44.4 | -43.18 / -41.81 | -42.88 / -41.71 | -3.29 |
 | gm_drift (stretch) | <= 2 | % | 3.184 / 3.184 | 3.19 / 3.19 | 3.177 / 3.177 | 3.19 / 3.19 | 3.187 / 3.187 | -1.19 |
@@ -45,6 +45,10 @@ Worst figure of each row at each corner, schematic / extracted core, from signof
 | recovery | <= 1000 | ns | 23.17 / 25.37 | 11.32 / 11.57 | 94.15 / 105.6 | 11.84 / 12.19 | 11.97 / 22.53 | 894 |
 | recovery_low | <= 1000 | ns | 11.69 / 11.81 | 12.08 / 12.26 | 10.6 / 10.87 | 12.06 / 12.44 | 12.18 / 12.43 | 988 |
 | idle_current | 0.665 to 0.735 | mA | 0.7197 / 0.7153 | 0.7162 / 0.6862 | 0.7233 / 0.7202 | 0.7173 / 0.712 | 0.7168 / 0.7138 | 0.0148 |
+| model_noise_level | <= 30 | nV/rtHz | 20.07 / 20.09 | 17.11 / 17.19 | 22.66 / 22.63 | 21.96 / 22.04 | 21.86 / 21.82 | 7.37 |
+| model_zvg_agreement (stretch) | reported | dB | 0.0131 / 0.0552 | 0.049 / 0.0991 | 0.0111 / 0.0444 | 0.0234 / 0.0336 | 0.021 / 0.0309 | none |
+| model_thd_agreement (stretch) | reported | dB | 1.903 / 1.915 | 1.756 / 1.736 | 2.084 / 2.114 | 1.556 / 1.532 | 1.573 / 1.585 | none |
+| model_thd_10mhz_agreement (stretch) | reported | dB | 1.966 / 2.314 | 2.169 / 2.547 | 1.92 / 2.224 | 1.7 / 1.962 | 1.73 / 2.025 | none |
 | thd_mismatch | <= -60 | dB | not a corner of this row | not a corner of this row | not a corner of this row | -67.43 / -66.82 | not a corner of this row | 6.82 |
 | phase_margin_mismatch | >= 50 | deg | not a corner of this row | not a corner of this row | 58.46 / 52.68 | not a corner of this row | not a corner of this row | 2.68 |
 | gain_margin_mismatch | >= 10 | dB | not a corner of this row | not a corner of this row | 13.65 / 12.66 | not a corner of this row | not a corner of this row | 2.66 |
@@ -70,6 +74,16 @@ The idle bench also prints the output current's sensitivity to VDD, referred to 
 The thinnest margins on the extracted core are the headroom (0.153 V at ss_1v62_m40, on a stage-3 follower source), the phase margin (52.5 degrees at ff_1v98_85, 52.7 with mismatch) and the step settling (27.0 ns at ss_1v62_85 with a 1.5 V input).
 
 `make crossings` runs the op, zvg and loop benches at 36 crossings of process, temperature, supply and passives, on the schematic (about a minute on 8 cores; not part of CI). Its last run, at commit f3c7acc, is in doc/crossings.rst: every crossing meets the headroom, zvg and margin rows (0.152 V, 2.05 Ohm, 57.0 degrees and 14.0 dB at worst), and the trim codes run from 1 to 30.
+
+## Error and noise model
+
+elastic_ohm/model.py holds the model as its equations. The loop gain is the nested Miller transfer function of the three stages, with the drawn Miller capacitors, a parasitic pole and the stage-1 mirror's pole-zero doublet, times the gain of the common-gate device as a follower. Z_vg is the impedance at vg with the loop open over 1 + T. THD is the V_GS of the common-gate device against its current, taken from a slow input ramp, reaching vg through the follower and held down by 1 + T at each harmonic, together with the resistor's own curve and the sink's output conductance. The noise is the sum of the input resistor, the sink channel and its degeneration, the sink gate (the bias block's noise through its filter) and the amplifier's input noise (stage-1 pair and loads, thermal and flicker). The trim yield comes from the unit-resistor mismatch of the kit's res_high_po model card, the corner's unit resistance, the switch loss and the 6.25 uS step of the code.
+
+The model bench (bench/model.py, `make model CORNER=...`) fits the parameters at each corner from block runs that simulate $SIGNOFF_NETLIST, so it sees the extracted core, and compares the model with the transistors. Figures from signoff run at commit 374faee (extracted core):
+
+MODEL_TABLE
+
+`make sweep` compares THD from 100 kHz to 20 MHz and the trim yield over 300 mismatch samples. The datasheet gives its last run (make sweep at commit 374faee) in full. The model reads 1.5 to 2.5 dB better THD than the transistors at every corner and frequency. The trim yield at 1% is 100% on the transistors and in the model at tt_1v80_27 and at ff_1v62_85_rhigh, the corner that the model finds worst.
 
 ## Layout
 
