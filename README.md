@@ -19,6 +19,8 @@ elastic-ohm is a trimmed 0.5 mS voltage-to-current converter hard macro on SKY13
 
 ## Results
 
+The datasheet (doc/datasheet.md, written by `make datasheet`) gathers every figure with its source and run.
+
 The core (eo_core: the three stages, the common-gate device, the sink with its replica and degeneration) is drawn in Magic and every row is signed on its extracted layout, with the bias block and the input resistor on their schematics. `signoff run signoff/eo_core.toml` checks DRC in Magic and KLayout, LVS in netgen, and the loop of the core alone. The table gives each row on the schematic and on the extracted core side by side.
 
 <!-- results: begin -->
@@ -81,7 +83,16 @@ elastic_ohm/model.py holds the model as its equations. The loop gain is the nest
 
 The model bench (bench/model.py, `make model CORNER=...`) fits the parameters at each corner from block runs that simulate $SIGNOFF_NETLIST, so it sees the extracted core, and compares the model with the transistors. Figures from signoff run at commit 374faee (extracted core):
 
-MODEL_TABLE
+| Figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh |
+|---|---|---|---|---|---|
+| input noise at 1 MHz, model (nV/rtHz) | 20.09 | 17.19 | 22.63 | 22.04 | 21.82 |
+| input noise at 1 MHz, transistors (nV/rtHz) | 21.88 | 18.68 | 24.73 | 23.93 | 23.72 |
+| model_noise, difference (dB, limit 1.5) | 0.74 | 0.72 | 0.77 | 0.72 | 0.73 |
+| Z_vg at 1 MHz, difference (dB) | 0.06 | 0.10 | 0.04 | 0.03 | 0.03 |
+| THD at 1 MHz, difference (dB) | 1.92 | 1.74 | 2.11 | 1.53 | 1.59 |
+| THD at 10 MHz, difference (dB) | 2.31 | 2.55 | 2.22 | 1.96 | 2.03 |
+
+The planted fault model_reads_low (the stage-1 term left out of the model's sum) fails model_noise, and filter_cap_open_model (the sink-gate filter capacitor left unconnected) fails model_noise_level, the project row that holds the model's own noise prediction to 30 nV/rtHz, in the same sign-off run.
 
 `make sweep` compares THD from 100 kHz to 20 MHz and the trim yield over 300 mismatch samples. The datasheet gives its last run (make sweep at commit 374faee) in full. The model reads 1.5 to 2.5 dB better THD than the transistors at every corner and frequency. The trim yield at 1% is 100% on the transistors and in the model at tt_1v80_27 and at ff_1v62_85_rhigh, the corner that the model finds worst.
 
@@ -97,7 +108,7 @@ layout/eo_core.tcl draws the core in one Magic script from the kit's device gene
 | eo_stage3 | mirror load, input pair, followers and follower sources each as dummy A B B A dummy, followers and sources in one n-well ring, tail in six rows of 20 fingers |
 | eo_output | sink and replica in two rows of dummy, 35 sink, 1 replica, 35 sink, dummy fingers, with the replica fingers facing each other at the array's centre; the replica's two source units in the middle of the 35 degeneration units, in one resistor row with dummies at its ends; common-gate device of 60 fingers in its own p+ ring |
 
-In the sign-off run at commit f3c7acc, `signoff run signoff/eo_core.toml` found no DRC error in Magic or KLayout, matched LVS, gave an area of 55,571 um2, and held the core's own loop (core_loop) at 53.0 degrees or more over the five corners. The planted faults are all caught: the sink-gate filter capacitor left out fails noise, Cm2 tied to V1 fails zvg, and two swapped port labels fail LVS.
+In the sign-off run at commit f3c7acc, `signoff run signoff/eo_core.toml` found no DRC error in Magic or KLayout, matched LVS, gave an area of 55,571 um2, and held the core's own loop (core_loop) at 53.0 degrees or more over the five corners. The planted faults are all caught (sign-off run at commit 374faee): the sink-gate filter capacitor left out fails noise and, in the model, model_noise_level, Cm2 tied to V1 fails zvg, the model without its stage-1 term fails model_noise, and two swapped port labels fail LVS.
 
 ## Pins
 
@@ -159,14 +170,14 @@ make sim CORNER=tt_1v80_27    # every bench at one corner, every block on its sc
 make check                    # pytest, signoff run on each configuration, the pending list
 ```
 
-The working day has five targets. Times are wall-clock on 8 cores, measured at the commit that the results table names.
+The working day has five targets. Times are wall-clock on 8 cores, from runs at commit 8732a00 and later with no circuit change.
 
 | Target | Needs | What it does | Time |
 |---|---|---|---|
-| `make sim CORNER=...` | nothing built | every bench at the corner on the schematic, JOBS at a time (default: the core count) with one ngspice thread each, every row with its mismatch samples, then one line a row and a count of rows met | SIM_TIME |
-| `make pex CORNER=...` | `make layout` (run by the target) | the same on the extracted core | PEX_TIME |
-| `make model CORNER=...` | `make layout` | the model bench at the corner: fitted parameters and the agreement of noise, Z_vg and THD with the transistors | MODEL_TIME |
-| `make sweep` | `make layout` | THD from 100 kHz to 20 MHz at every corner and trim yield over 300 samples at two corners, transistors against the model, written to doc/sweep.json | SWEEP_TIME |
+| `make sim CORNER=...` | nothing built | every bench at the corner on the schematic, JOBS at a time (default: the core count) with one ngspice thread each, every row with its mismatch samples, then one line a row and a count of rows met | about 30 s at tt_1v80_27 |
+| `make pex CORNER=...` | `make layout` (run by the target) | the same on the extracted core | not timed since the model bench was added (about four minutes before) |
+| `make model CORNER=...` | `make layout` | the model bench at the corner: fitted parameters and the agreement of noise, Z_vg and THD with the transistors | about 65 s |
+| `make sweep` | `make layout` | THD from 100 kHz to 20 MHz at every corner and trim yield over 300 samples at two corners, transistors against the model, written to doc/sweep.json | 16 minutes alone, 42 minutes beside a sign-off run |
 | `make datasheet` | the last `make check` (or `make signoff`), `make results` and `make sweep` | doc/datasheet.md and doc/plots/ from those runs | seconds |
 
 Other targets:
@@ -175,7 +186,7 @@ Other targets:
 |---|---|---|
 | `make layout` | draws eo_core from layout/eo_core.tcl into build/layout (Magic, GDS too) | seconds |
 | `make blocks` | the short testbench of each block at the typical corner | seconds |
-| `make results` | every row with eo_core on its schematic, then the table above from that run and the last sign-off run | RESULTS_TIME |
+| `make results` | every row with eo_core on its schematic, then the table above from that run and the last sign-off run | about a minute |
 | `make crossings` | the op, zvg and loop benches at 36 corner crossings, written to doc/crossings.rst | about a minute |
 | `make layout-png` | renders doc/eo_core_layout.png from the GDS | seconds |
 
