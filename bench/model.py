@@ -203,7 +203,6 @@ def main():
         nsink_noise=columns(folder / "nsink_noise.txt", 2),
         finger=finger,
         finger_channel_noise=columns(folder / "finger_channel_noise.txt", 2),
-        sink_current=operating["iout"],
         switch_loss=model.switch_loss(g0, decks.conductance(operating, "full")),
     )
     try:

@@ -43,14 +43,13 @@ class BlockRuns:
     celsius: float
     code: int
     unit_ratio: float
-    sweep: np.ndarray                 # vin, vg, vgs of the common-gate device, resistor current, iout
+    sweep: np.ndarray                 # ramp time, vin, vg, vgs of the common-gate device, resistor current, iout
     loop: np.ndarray                  # frequency, loop gain real, imaginary
     z_open: np.ndarray                # frequency, impedance at vg with the loop open
     amplifier_noise: np.ndarray       # frequency, input noise of the amplifier at vgs (V/rtHz)
     nsink_noise: np.ndarray           # frequency, noise at the sink gate (V/rtHz)
     finger: dict                      # one sink finger: gm, gmb, gds, id_a
     finger_channel_noise: np.ndarray  # frequency, drain noise of the undegenerated finger (A/rtHz)
-    sink_current: float
     switch_loss: float = 0.0
 
 
@@ -155,10 +154,10 @@ def harmonics(p, fin, vin_pp, count=5):
     # through the follower and is held down by 1 + T at each harmonic.
     g_resistor = np.polyval(np.polyder(p.resistor), 0.0)
     g_sink = SINK_FINGERS * p.sink_gds / (1 + (p.sink_gm + p.sink_gmb + p.sink_gds) * FINGER_UNITS * UNIT_OHM * p.unit_ratio)
+    gm = 1 / np.polyval(np.polyder(p.cg), 0.0)
     result = []
     for n in range(1, count + 1):
         f = n * fin
-        gm = 1 / np.polyval(np.polyder(p.cg), 0.0)
         vg_error = -gm * z_open(p, f) * vgs_spectrum[n] / (1 + loop_gain(p, f))
         nonlinear = vg_error if n > 1 else 0
         result.append(-resistor_spectrum[n] + (g_resistor + g_sink) * nonlinear)
@@ -306,9 +305,9 @@ def _loop_fit(frequency, gain, follower):
 
 def fit(runs):
     """Model parameters from one corner's block runs."""
-    vin, vg, vgs, resistor_current, iout = runs.sweep[1:] if len(runs.sweep) == 6 else runs.sweep
-    if not (np.all(np.isfinite(runs.sweep))):
+    if not np.all(np.isfinite(runs.sweep)):
         raise FitError("DC sweep holds non-numbers")
+    _, vin, vg, vgs, resistor_current, iout = runs.sweep
 
     # RESISTOR AND COMMON-GATE DEVICE OVER THE SIGNAL RANGE
     u = vin - vg

@@ -129,7 +129,6 @@ def test_low_pass_fit_recovers_the_corner():
 def test_fit_refuses_a_garbled_sweep():
     runs = model.BlockRuns(celsius=27, code=15, unit_ratio=1.0, sweep=np.full((6, 10), np.nan),
                            loop=np.ones((3, 10)), z_open=np.ones((3, 10)), amplifier_noise=np.ones((2, 10)),
-                           nsink_noise=np.ones((2, 10)), finger={}, finger_channel_noise=np.ones((2, 10)),
-                           sink_current=0.7e-3)
+                           nsink_noise=np.ones((2, 10)), finger={}, finger_channel_noise=np.ones((2, 10)))
     with pytest.raises(model.FitError):
         model.fit(runs)
