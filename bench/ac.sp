@@ -3,7 +3,7 @@ ac: output current over the voltage at the vin pin
 .include ../circuit/elastic_ohm.spice
 
 Vinput vin_drive 0 dc {vin_dc} ac 1
-Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 elastic_ohm
+Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
 .csparam bench_vin_dc = {vin_dc}
 
 .include trim_at_corner.spice

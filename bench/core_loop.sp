@@ -2,7 +2,7 @@ core_loop: loop gain of the core alone, broken at its vgs sense pin
 .include fixture.spice
 
 Vinput vin_drive 0 dc {vin_dc}
-Xcore vdd 0 vg vgs vref out pb pbf nb nsink ibias eo_core
+Xcore vdd 0 vg vgs vref out pb pbf nb nsink ibias pd eo_core
 .csparam bench_vin_dc = {vin_dc}
 
 * INPUT RESISTOR

@@ -36,7 +36,7 @@ def corner_temperature():
     return float(setting("SIGNOFF_TEMP"))
 
 
-WHOLE = "Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 elastic_ohm"
+WHOLE = "Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm"
 
 
 def deck(title, control, source="dc 1.0", circuit=WHOLE):

@@ -24,6 +24,10 @@ Rtrim2 trim2_drive trim2 1k noisy=0
 Rtrim3 trim3_drive trim3 1k noisy=0
 Rtrim4 trim4_drive trim4 1k noisy=0
 
+* POWER-DOWN PIN
+Vpd pd_drive 0 dc 0 pwl(0 0 1 0)
+Rpd pd_drive pd 1k noisy=0
+
 * ADC LOAD
 Vsense adc_load out 0
 Rload adc_load adc_ref 100 noisy=0

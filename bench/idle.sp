@@ -3,7 +3,7 @@ idle: output current at VIN = VREF and its sensitivity to VDD
 .include ../circuit/elastic_ohm.spice
 
 Vinput vin_drive 0 dc {vref}
-Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 elastic_ohm
+Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
 .csparam bench_vref = {vref}
 
 .include trim_at_corner.spice

@@ -16,12 +16,12 @@ RAMP = (0.4, 1.6, 100e-6)
 THD_FREQUENCIES = (1e6, 10e6)
 FINGERS = model.SINK_FINGERS
 
-CLOSED = """Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 vg vg elastic_ohm_vgs
+CLOSED = """Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd vg vg elastic_ohm_vgs
 Iinject 0 vg dc 0 ac 1"""
 
 # The inductor closes the loop for the operating point and opens it for ac
 # and noise, while the capacitor carries the test source onto the sense pin.
-OPEN = """Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 vg vgs elastic_ohm_vgs
+OPEN = """Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd vg vgs elastic_ohm_vgs
 Lbreak vg vgs 1e6
 Cbreak vgs vtest 1e3
 Vtest vtest 0 dc 0 ac 1

@@ -5,7 +5,7 @@ op: operating point of every transistor, trimmed at the corner
 * A one-letter instance keeps the device paths short, because ngspice
 * cuts the names in its device listing at 20 characters.
 Vinput vin_drive 0 dc {vin_dc}
-Xd vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 elastic_ohm
+Xd vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
 .csparam bench_vin_dc = {vin_dc}
 
 .include trim_at_corner.spice

@@ -1,7 +1,11 @@
-.subckt eo_output out vg gate nsink nrep vss
+.subckt eo_output out vg gate nsink nrep vss pd
 
 * COMMON GATE
 XMcg out gate vg vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98 ; wide for gm at 0.2 mA, short for speed
+
+* POWER-DOWN
+* Standard threshold for a low leakage onto the gate at 85 C.
+XMpd gate pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties 2.5 pF of gate and Miller capacitance in a few ns
 
 * SINK
 XMsink vg nsink sdeg vss sky130_fd_pr__nfet_01v8_lvt w=560 l=0.6 nf=140 ad=81.2 as=82.36 pd=600.6 ps=609.18 ; 70 replicas of two fingers at 5 uA a finger, wide for a low VDSAT

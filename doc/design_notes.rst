@@ -64,3 +64,39 @@ The model (elastic_ohm/model.py) is fitted at each corner by the model bench fro
 * **Loop-gain fit 1.9 dB and 11 degrees off.** The nested Miller transfer function with one parasitic pole left the measured loop gain's extra phase (3 degrees at 1 MHz, 27 degrees at 10 MHz) unexplained, and the model's Z_vg at 1 MHz read 1.79 Ohm against 1.46 Ohm on the transistors (tt_1v80_27). A pole-zero doublet with the zero an octave above the pole, as a current mirror gives, fits at 8.5 MHz, which is where the stage-1 mirror sits. The fit is now 0.2 dB and 1.2 degrees rms from 100 kHz to 100 MHz, and Z_vg agrees within 0.06 dB.
 * **Noise analysis without an input source.** ngspice refuses .noise from a source with no AC value and then aborts the next analysis after a failed operating point. The closed-loop deck gives the input source ac 1 and sets its AC magnitude to zero for the impedance run.
 * **The model reads 0.7 to 0.8 dB below the transistors** (model bench at tt_1v80_27, ff_1v98_85 and ss_1v62_85). Its sum leaves out the common-gate device, stages 2 and 3 and the bias lines to the tails and followers, which the loop holds down, and it counts the trim switches and resistor heads as part of one thermal input resistance. We have not split the transistors' noise by source on the extracted core, whose devices are renumbered.
+
+Wideband loop
+-------------
+
+THD at 10 MHz is HD2 from the second harmonic of vg, and the loop gain at 20 MHz was only 3 to 4 dB, with the crossing near 28 MHz at ss_1v62_85 and ff_1v62_85_rhigh. Stage 2 at 20 uA into Cm2 = 1.5 pF put its own pole under the crossing. Three attempts were made on the schematic (``signoff sim`` of thd with fin = 10 MHz and of loop, on a copy of circuit/ with the stage-2 sizes changed). The figures are THD at 10 MHz at ss_1v62_85 / ff_1v62_85_rhigh and the phase margin at ff_1v98_85, where it is lowest. The design before them read -43.2 / -42.9 dB and 58.3 degrees.
+
+* **Attempt 1, stage-2 current with Cm2 re-split.** Stage 2 at 60 uA with its mirror three times wider gave -46.5 / -46.3 dB with Cm2 at 1.5 pF, -47.9 / -47.6 dB at 1.0 pF and -48.5 / -48.2 dB at 0.75 pF. The crossing moved from 36 to 54, 63 and 71 MHz, into the stage-3 and follower poles, and the phase margin fell to 47.6, 47.4 and 48.1 degrees (54.7 and 53.8 degrees at ss_1v62_85 and ff_1v62_85_rhigh with Cm2 at 1.0 pF). At 40 uA and 1.0 pF the margin was 49.6 degrees for -46.8 / -46.6 dB. The route alone misses the 55 degrees wanted after extraction.
+* **Attempt 2, feedforward pair into v2.** A PMOS pair at 30 uA sensing vgs against vref, with its drains on v2 and v2r (multipath nested Miller), and stage 2 left at 20 uA and 1.5 pF, raised the phase margin to 66.9 degrees (71.0 and 70.1 at ss_1v62_85 and ff_1v62_85_rhigh) but THD at 10 MHz only to -44.7 / -44.4 dB. The feedforward adds a left-half-plane zero near the crossing and gives back phase, while the loop gain at 20 MHz is still set by stage 2.
+* **Attempt 3, both.** Stage 2 at 60 uA, Cm2 at 1.0 pF and the feedforward pair at 30 uA give -48.7 / -48.4 dB, 60.5 degrees at ff_1v98_85 (65.9 and 65.1 at ss_1v62_85 and ff_1v62_85_rhigh) and a gain margin of 14.5 dB at worst (tt_1v80_27). A feedforward pair at L = 0.35 um gave the same THD with 61.7 degrees, but at ff_1v62_85_rhigh its gates at vref sat only 0.22 V below its source, so its VSD - VSDAT was 0.130 V. At L = 0.5 um it is back above the stage-1 input devices, and the headroom row reads 0.160 V there. This is the design. THD at 1 MHz moved from -68.1 to -68.8 dB at ss_1v62_85, and the step settles in 4 ns instead of 23 ns, because the stage-2 pole that set its slow tail is now four times faster. The VDD current at tt_1v80_27 rose from 0.878 to 0.951 mA.
+
+Power-down
+----------
+
+The figures are from ``signoff sim`` of the pd_static, pd_wake and pd_entry decks on the schematic.
+
+* **Copies cut at their gate, not in their drains.** A series switch in each replica copy's drain had too little gate drive at ss_1v62_m40, where pb sits near 0.87 V, in either polarity. The three copies share one gate line (ncopy), which a pass switch from nrep opens and a long NMOS pulls to vss in power-down. No switch carries a copy's current, so the mirror ratios and the idle current are unchanged (0.701 to 0.706 mA over the five corners before and after).
+* **Power-down current of 1.1 uA at tt_1v80_27 and 15 to 33 uA at 85 C.** With the common-gate gate v3 held at vss, the stage-3 pair's tail followed it down, and the follower output f2r, left floating near 0.27 V, still opened the diode-side pair device. The mirror copied that current into v3 and the pull-down. Two small NMOS now hold f2 and f2r at vss in power-down, which gives 17 nA at tt_1v80_27 and 3.8 uA at worst (ff_1v98_85).
+* **Bypass opened too early.** The first delay inverter had a weak NMOS, so it switched near 0.58 of VDD and the bypass opened 2 us after pd fell, with the sink gate still 50 mV short. The inverter now has a weak PMOS and a strong NMOS behind a 2.4 MOhm and MOS-capacitor delay, and the bypass stays on for 7.4 to 9.2 us.
+* **Bypass too weak at ss_1v62_m40.** nrep sits at 0.875 V there, so two 4 um switches in series had about 76 kOhm and the wake-up took 21 us. The nrep-side switch is 20 um and the nsink-side switch 10 um wide, which gives 5.6 us.
+* **Charge injection when the bypass opens.** A 20 um nsink-side switch left a 1.07 mV step on the sink gate, -0.44% of I_OUT. A dummy switch cancelled it, but its gate sat at VDD in normal mode and coupled the supply into the sink gate, which worsened the idle bench's VDD figure at 1 MHz by 6 to 7 dB. The dummy was dropped and the switch halved, which leaves 0.33 mV and 0.3% at worst.
+* **False settling readings in transient.** With trapezoidal integration the output current rang by 0.7 uA after the power-down edge, and with reltol = 1e-3 it wobbled by 0.4% during the wake-up. The two transient decks use gear integration and reltol = 1e-4.
+* The RC sets how long the bypass stays on after a long power-down. A power-down much shorter than about 10 us leaves the delay capacitor partly charged and gives a shorter bypass; that case was not simulated.
+
+Headroom under signal and the stage-3 mirror
+--------------------------------------------
+
+* **Headroom at three inputs and in a 10 MHz swing.** The output PMOS of stage 3 is the device that loses headroom with the signal: 0.191 to 0.172 V from 1.0 to 0.5 V input at ss_1v62_m40, and 0.159 V at the bottom of a 1 Vpp, 10 MHz sine at ss_1v62_85 (swing bench, schematic). No device falls under 0.15 V at 0.5 or 1.5 V input.
+* **The stage-3 pair splits 266 / 334 uA at ss_1v62_m40 (22.8%).** The mirror diode runs at VSD = VSG, 0.83 V there, while the output PMOS sees VDD - v3 = VDD - 0.5 V - VGS of the common-gate device, 0.38 V. That difference changes sign over the corners: the diode needs 0.44 V less than its VSG at ss_1v62_m40, 0.08 V more at ff_1v62_85_rhigh and 0.45 V more at ff_1v98_85, where the diode itself keeps only 0.17 V of headroom. A fixed drop in the diode path cannot serve both ends. Five attempts on copies of the op deck (schematic) each broke the 0.15 V floor or loaded d3:
+
+  - a PMOS between the diode's drain and gate, gate on the tail, 60/0.42 um: +23.7% at ss_1v62_m40, +8.9% at ff_1v62_85_rhigh, and the diode at -0.017 V of headroom;
+  - the same at 120/0.42 um: +13.5% and +6.6%, headroom 0.04 V, and -0.49 V at ff;
+  - mirror 120/0.84 um: -10.8% and -0.2%, and the diode-side pair device at 0.088 V;
+  - mirror 180/1.26 um: -6.5% and -0.3%, pair device at 0.075 V;
+  - mirror 240/0.84 um: -11.1% and +2.2%, headroom 0.153 V, but eight times the gate capacitance on d3.
+
+  Meeting 5% with a longer mirror needs L of about 1.7 um and W/L over 400, which puts the mirror pole near the loop crossing. A servo that holds the diode's drain at v3 would fix it, at the cost of a fourth amplifier. The mirror stays as it was, the split row (stage3_split, stretch) prints the figure, and the gain margin that the split moves has its own rows at every corner.

@@ -13,7 +13,7 @@ GM_NOMINAL_S = 0.5e-3
 
 # DRAWN VALUES
 CM1_F = 0.5e-12
-CM2_F = 1.5e-12
+CM2_F = 1.0e-12
 SINK_FINGERS = 140
 FINGER_UNITS = 4                  # 35 parallel units shared by 140 fingers
 UNIT_OHM = 10e3
@@ -70,6 +70,7 @@ class Parameters:
     gm1: float                        # amplifier stages, referred to the drawn Miller capacitors
     gm2: float
     gm3: float
+    gm_ff: float                      # feedforward pair from vgs into v2
     c_load: float
     f_parasitic: float
     f_mirror: float                   # pole of the stage-1 mirror, with its zero an octave above
@@ -101,6 +102,7 @@ class Parameters:
             "gm1_ms": self.gm1 * 1e3,
             "gm2_ms": self.gm2 * 1e3,
             "gm3_ms": self.gm3 * 1e3,
+            "gm_ff_ms": self.gm_ff * 1e3,
             "c_load_pf": self.c_load * 1e12,
             "f_parasitic_mhz": self.f_parasitic / 1e6,
             "f_mirror_mhz": self.f_mirror / 1e6,
@@ -115,11 +117,17 @@ class Parameters:
 
 # LOOP GAIN
 def amplifier(p, frequency):
-    """Nested Miller transfer function from vg to the common-gate gate, sign removed."""
+    """Nested Miller transfer function from vg to the common-gate gate, sign removed.
+
+    The feedforward pair adds its current into v2, which gives the numerator a
+    left-half-plane term s Cm1 gm_ff / (gm1 gm2) and scales its quadratic term by
+    1 + gm_ff / gm1. The denominator is that of plain nested Miller compensation.
+    """
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     a0 = p.loop_dc / p.follower
     dominant = p.gm1 / (CM1_F * a0)
-    numerator = 1 - s * CM2_F / p.gm3 - s ** 2 * CM1_F * CM2_F / (p.gm2 * p.gm3)
+    numerator = (1 + s * (CM1_F * p.gm_ff / (p.gm1 * p.gm2) - CM2_F / p.gm3)
+                 - s ** 2 * CM1_F * CM2_F * (1 + p.gm_ff / p.gm1) / (p.gm2 * p.gm3))
     pair = 1 + s * CM2_F * (p.gm3 - p.gm2) / (p.gm2 * p.gm3) + s ** 2 * p.c_load * CM2_F / (p.gm2 * p.gm3)
     mirror = (1 + s / (4 * np.pi * p.f_mirror)) / (1 + s / (2 * np.pi * p.f_mirror))
     return a0 * numerator * mirror / ((1 + s / dominant) * pair * (1 + s / (2 * np.pi * p.f_parasitic)))
@@ -268,16 +276,16 @@ def _low_pass_fit(frequency, density):
 
 
 def _loop_fit(frequency, gain, follower):
-    """Stage transconductances, load, parasitic pole and mirror doublet of the nested Miller loop."""
+    """Stage transconductances, feedforward, load, parasitic pole and mirror doublet of the loop."""
     keep = (frequency >= 1e4) & (frequency <= 3e8)
     f, measured = frequency[keep], gain[keep]
     magnitude = np.abs(measured)
     crossing = f[np.argmax(magnitude < 1)] if np.any(magnitude < 1) else f[-1]
 
     def build(x):
-        dc, gm1, gm2, gm3, c_load, parasitic, mirror = np.exp(x)
+        dc, gm1, gm2, gm3, gm_ff, c_load, parasitic, mirror = np.exp(x)
         return Parameters(celsius=0, code=0, unit_ratio=1, switch_loss=0, r_in=1, resistor=[1], u0=0, cg=[1], i0=0,
-                          g_vg=1, c_vg=0, loop_dc=dc, gm1=gm1, gm2=gm2, gm3=gm3, c_load=c_load,
+                          g_vg=1, c_vg=0, loop_dc=dc, gm1=gm1, gm2=gm2, gm3=gm3, gm_ff=gm_ff, c_load=c_load,
                           f_parasitic=parasitic, f_mirror=mirror, follower=follower, sink_gm=0, sink_gmb=0,
                           sink_gds=0, sink_thermal=0, sink_flicker=0, nsink_low=0, nsink_corner=1, nsink_floor=0,
                           amplifier_thermal=0, amplifier_flicker=0)
@@ -291,7 +299,7 @@ def _loop_fit(frequency, gain, follower):
     best = None
     for gm2 in (0.1e-3, 0.3e-3, 1e-3):
         for c_load in (0.3e-12, 1e-12, 3e-12):
-            guess = np.log([magnitude[0], 2 * np.pi * crossing * CM1_F / follower, gm2, 4e-3, c_load, 1e9, 10e6])
+            guess = np.log([magnitude[0], 2 * np.pi * crossing * CM1_F / follower, gm2, 4e-3, 0.3e-3, c_load, 1e9, 10e6])
             result = optimize.least_squares(residual, guess, method="trf", max_nfev=5000)
             if best is None or result.cost < best.cost:
                 best = result
@@ -344,7 +352,7 @@ def fit(runs):
         celsius=runs.celsius, code=runs.code, unit_ratio=runs.unit_ratio, switch_loss=runs.switch_loss,
         r_in=float(r_in), resistor=[float(c) for c in resistor], u0=float(u0),
         cg=[float(c) for c in cg], i0=float(i0), g_vg=g_vg, c_vg=c_vg,
-        loop_dc=shape.loop_dc, gm1=shape.gm1, gm2=shape.gm2, gm3=shape.gm3, c_load=shape.c_load,
+        loop_dc=shape.loop_dc, gm1=shape.gm1, gm2=shape.gm2, gm3=shape.gm3, gm_ff=shape.gm_ff, c_load=shape.c_load,
         f_parasitic=shape.f_parasitic, f_mirror=shape.f_mirror, follower=float(follower),
         sink_gm=finger["gm"], sink_gmb=finger["gmb"], sink_gds=finger["gds"],
         sink_thermal=sink_thermal, sink_flicker=sink_flicker,

@@ -7,7 +7,8 @@ import pytest
 
 TOOLS = Path(__file__).resolve().parent.parent / "tools"
 PLOT_FILES = ("thd_vs_frequency.png", "noise_spectrum.png", "zvg_vs_frequency.png",
-              "loop_gain.png", "trim_error_histogram.png")
+              "loop_gain.png", "trim_error_histogram.png", "wake_up.png")
+CORNERS = ("tt_1v80_27", "ss_1v62_m40", "ff_1v98_85", "ss_1v62_85", "ff_1v62_85_rhigh")
 TERMS = ("input_resistor", "sink_channel", "sink_degeneration", "sink_gate", "stage1")
 
 # function_typical is met at its one corner, bandwidth meets its 50 MHz floor, and
@@ -69,6 +70,12 @@ def root(tmp_path):
     (tmp_path / "doc" / "sweep.json").write_text(json.dumps(fake_sweep()))
     for name in PLOT_FILES:
         (plots / name).write_bytes(b"\x89PNG\r\n\x1a\n")
+    for corner in CORNERS:
+        wake = tmp_path / "build" / "signoff" / "elastic_ohm" / "spec" / "pd_wake" / f"{corner}_vin_dc_1.0"
+        wake.mkdir(parents=True)
+        points = [(step * 1e-6, 0.0 if step < 3 else 0.45e-3, 1.8 if step < 2 else 0.0) for step in range(10)]
+        (wake / "pd_wake_waveform.txt").write_text(
+            "".join(f" {t:.6e}  {i:.6e}  {t:.6e}  {v:.6e}\n" for t, i, v in points))
     return tmp_path
 
 
@@ -136,6 +143,15 @@ def test_missing_sweep_key_fails_with_one_line(root):
         assert result.returncode == 1
         assert result.stderr.splitlines() == [result.stderr.strip()]
         assert "sink_gate" in result.stderr
+
+
+def test_garbled_wake_waveform_fails_the_plots(root):
+    path = root / "build/signoff/elastic_ohm/spec/pd_wake/ss_1v62_85_vin_dc_1.0/pd_wake_waveform.txt"
+    path.write_text(" 0.0 1e-3 0.0\n 1e-6 1e-3 1e-6 0.0\n")
+    result = run("plots.py", root)
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [result.stderr.strip()]
+    assert "line 1" in result.stderr and "pd_wake_waveform.txt" in result.stderr
 
 
 def test_plots_are_small_pictures(root):

@@ -14,7 +14,7 @@ def parameters(**changes):
     base = model.Parameters(
         celsius=300.0 - 273.15, code=15, unit_ratio=1.0, switch_loss=0.0, r_in=2000.0,
         resistor=[1 / 2000.0, 0.0], u0=0.5, cg=[0.0, 0.0, 200.0, 0.66], i0=0.45e-3,
-        g_vg=1 / 100.0, c_vg=0.0, loop_dc=1e-9, gm1=0.25e-3, gm2=2e-3, gm3=3e-3, c_load=0.7e-12,
+        g_vg=1 / 100.0, c_vg=0.0, loop_dc=1e-9, gm1=0.25e-3, gm2=2e-3, gm3=3e-3, gm_ff=0.0, c_load=0.7e-12,
         f_parasitic=1e12, f_mirror=1e12, follower=0.8, sink_gm=0.1e-3, sink_gmb=0.02e-3, sink_gds=0.0,
         sink_thermal=0.0, sink_flicker=0.0, nsink_low=0.0, nsink_corner=1e4, nsink_floor=0.0,
         amplifier_thermal=0.0, amplifier_flicker=0.0)
@@ -49,6 +49,33 @@ def test_agreement_is_a_magnitude_in_both_orders():
 # LOOP AND IMPEDANCE
 def test_zvg_without_loop_is_the_open_impedance():
     assert abs(model.zvg(parameters(), 1e3)) == pytest.approx(100.0, rel=1e-6)
+
+
+def nodal_amplifier(p, frequency, conductance):
+    """Gain from vg to the gate by solving the three stage nodes directly."""
+    s = 2j * np.pi * frequency
+    c1, c2 = model.CM1_F, model.CM2_F
+    matrix = np.array([
+        [conductance + s * c1, 0, -s * c1],
+        [-p.gm2, conductance + s * c2, -s * c2],
+        [-s * c1, p.gm3 - s * c2, conductance + s * (p.c_load + c1 + c2)]])
+    v1, v2, v3 = np.linalg.solve(matrix, np.array([p.gm1, p.gm_ff, 0.0]))
+    return -v3
+
+
+def test_feedforward_matches_the_node_equations():
+    p = parameters(gm1=0.3e-3, gm2=1e-3, gm3=6e-3, gm_ff=0.4e-3, c_load=1e-12, follower=1.0)
+    conductance = 1e-7
+    p = replace(p, loop_dc=p.gm1 * p.gm2 * p.gm3 / conductance ** 3)
+    for frequency in (3e6, 20e6, 100e6):
+        assert model.amplifier(p, frequency) == pytest.approx(nodal_amplifier(p, frequency, conductance), rel=0.02)
+
+
+def test_feedforward_raises_the_loop_gain_near_the_crossing():
+    plain = parameters(loop_dc=1e4, gm1=0.3e-3, gm2=0.2e-3, gm3=6e-3, c_load=1e-12)
+    forward = replace(plain, gm_ff=0.4e-3)
+    assert abs(model.loop_gain(forward, 20e6)) > 1.05 * abs(model.loop_gain(plain, 20e6))
+    assert abs(model.loop_gain(forward, 1e5)) == pytest.approx(abs(model.loop_gain(plain, 1e5)), rel=0.02)
 
 
 def test_zvg_falls_with_the_loop_gain():

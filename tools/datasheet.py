@@ -24,8 +24,10 @@ MODEL_FOLDER = "build/signoff/elastic_ohm/spec/model"
 SWEEP = "doc/sweep.json"
 PLOTS = "doc/plots"
 OUTPUT = "doc/datasheet.md"
+WAKE_FOLDER = "build/signoff/elastic_ohm/spec/pd_wake"
+WAKE_FILE = "pd_wake_waveform.txt"
 PLOT_FILES = ("thd_vs_frequency.png", "noise_spectrum.png", "zvg_vs_frequency.png",
-              "loop_gain.png", "trim_error_histogram.png")
+              "loop_gain.png", "trim_error_histogram.png", "wake_up.png")
 NOISE_TERMS = ("input_resistor", "sink_channel", "sink_degeneration", "sink_gate", "stage1")
 
 PINS = (
@@ -36,6 +38,7 @@ PINS = (
     ("ibias", "input", "10 uA into the pin", "bias reference"),
     ("out", "output", "0.83 to 0.88 V", "output current, 0.2 to 0.7 mA into the pin"),
     ("trim0 to trim4", "input", "0 or vdd", "static trim code, trim4 is the MSB"),
+    ("pd", "input", "0 or vdd", "power-down, active high: every bias, the sink and the common-gate device off"),
 )
 
 OPERATING_RANGE = (
@@ -50,7 +53,7 @@ OPERATING_RANGE = (
 # Units of the fitted model parameters, in the SI units the fit writes
 PARAMETER_UNITS = {
     "celsius": "C", "switch_loss": "fraction", "r_in": "Ohm", "u0": "V", "i0": "A",
-    "g_vg": "S", "c_vg": "F", "loop_dc": "V/V", "gm1": "S", "gm2": "S", "gm3": "S",
+    "g_vg": "S", "c_vg": "F", "loop_dc": "V/V", "gm1": "S", "gm2": "S", "gm3": "S", "gm_ff": "S",
     "c_load": "F", "f_parasitic": "Hz", "f_mirror": "Hz", "follower": "V/V",
     "sink_gm": "S", "sink_gmb": "S", "sink_gds": "S", "sink_thermal": "A2/Hz",
     "sink_flicker": "A2", "nsink_low": "V2/Hz", "nsink_corner": "Hz", "nsink_floor": "V2/Hz",
@@ -178,6 +181,33 @@ def read_sweep(path):
     if sweep["loop_corner"] not in sweep["loop"]:
         raise InputError(f"{path}: loop_corner {sweep['loop_corner']} is not in the loop section")
     return sweep
+
+
+def read_wake(root, corner_names):
+    """Wake-up waveforms of the last sign-off run: corner to (time, output current, pd) lists."""
+    folder = root / WAKE_FOLDER
+    waves = {}
+    for corner in corner_names:
+        path = folder / f"{corner}_vin_dc_1.0" / WAKE_FILE
+        if not path.is_file():
+            raise InputError(f"cannot read {path}: no such file (make signoff writes it)")
+        columns = ([], [], [])
+        for number, line in enumerate(read_text(path).splitlines(), start=1):
+            words = line.split()
+            if not words:
+                continue
+            try:
+                values = [float(word) for word in words]
+            except ValueError:
+                raise InputError(f"{path}: line {number} holds a word that is not a number") from None
+            if len(values) != 4 or values[0] != values[2] or not all(math.isfinite(v) for v in values):
+                raise InputError(f"{path}: line {number} is not time, current, time, pd")
+            for column, value in zip(columns, (values[0], values[1], values[3])):
+                column.append(value)
+        if len(columns[0]) < 2:
+            raise InputError(f"{path} holds fewer than two points")
+        waves[corner] = columns
+    return waves
 
 
 def sweep_corners(sweep, key):
@@ -433,6 +463,20 @@ def spectra(lines, sweep):
     ]
 
 
+def power_down(lines, label):
+    heading(lines, "Power-down")
+    lines += [
+        "With pd high every tail, follower source and bias copy is off, the sink gate and the common-gate "
+        "gate are held at vss, and the output and input pins are open. IBIAS may stay on, because it comes "
+        "from a bias generator that other blocks share. It then flows through the sink's replica, which keeps "
+        "the sink-gate filter charged up to the replica's level. When pd falls, the filter resistor is bypassed "
+        "for several microseconds, timed from pd inside eo_bias by an RC delay, so the 25 pF filter capacitor "
+        "recharges within the wake-up time. The rows pd_supply_current, pd_leakage, wake_up and power_down above hold the mode.",
+        "",
+        f"![Output current after pd falls, {label}](plots/wake_up.png)",
+    ]
+
+
 # MAIN
 def build(root):
     rows, corner_names = results_table.rows(), results_table.corners()
@@ -457,6 +501,7 @@ def build(root):
     description(lines)
     conditions(lines, corner_table)
     results(lines, rows, corner_names, runs, labels, (core_corners, core_rows, core_run, core_label))
+    power_down(lines, labels["ext"])
     model_parameters(lines, parameters, corner_names, labels["ext"])
     thd_sweep(lines, sweep)
     trim_yield(lines, sweep)

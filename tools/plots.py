@@ -143,6 +143,24 @@ def trim_errors(sweep, path):
     save(figure, path)
 
 
+def wake(waves, label, path):
+    figure, axes = plt.subplots(figsize=SIZE)
+    cycle = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    for index, (corner, (time, current, pd)) in enumerate(waves.items()):
+        # Time from the falling edge of pd, at half of its swing
+        high = max(pd)
+        edge = next(t for t, level in zip(time, pd) if level < high / 2)
+        axes.plot([(t - edge) * 1e6 for t in time], [i * 1e3 for i in current], "-",
+                  color=cycle[index % len(cycle)], label=corner)
+    axes.axvline(10, color="tab:red", linestyle="--", linewidth=0.8, label="10 us limit")
+    axes.set_xlabel("Time from pd falling (us)")
+    axes.set_ylabel("Output current (mA)")
+    axes.set_title(f"Wake-up at 1.0 V input, extracted core ({label})")
+    axes.grid(True, alpha=0.3)
+    axes.legend()
+    save(figure, path)
+
+
 # MAIN
 PLOTS = {
     "thd_vs_frequency.png": thd,
@@ -159,6 +177,8 @@ def main(argv):
     arguments = parser.parse_args(argv)
     try:
         sweep = datasheet.read_sweep(arguments.root / datasheet.SWEEP)
+        waves = datasheet.read_wake(arguments.root, datasheet.results_table.corners())
+        label = datasheet.read_label(arguments.root / datasheet.SOURCES[1][2])
     except datasheet.InputError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
@@ -166,6 +186,7 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     for name, draw in PLOTS.items():
         draw(sweep, folder / name)
+    wake(waves, label, folder / "wake_up.png")
     return 0
 
 

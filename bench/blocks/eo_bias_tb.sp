@@ -11,7 +11,8 @@ Ibias vdd ibias dc 10u ac 1 pwl(0 0 10u 10u) ; ramps with VDD
 Rbias vdd ibias 10meg noisy=0
 Emid mid 0 vdd 0 0.5 ; load drains at mid-supply
 
-X1 vdd_bias 0 ibias pb pbf nb nsink eo_bias
+Vpd pd 0 0 ; power-down pin, low
+X1 vdd_bias 0 ibias pb pbf nb nsink pd eo_bias
 
 * BIAS LINE LOADS
 XLPB mid pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; 5 pb units
@@ -32,7 +33,7 @@ Vtnb mid tnb 0
 Vsd vg 0 0.5 ; virtual ground level
 Vgate gate 0 0 ; common-gate device held off, so Vsd carries the sink alone
 Vout out 0 0.9
-Xout out vg gate nsink ibias 0 eo_output
+Xout out vg gate nsink ibias 0 pd eo_output
 
 .control
 set num_threads=1
@@ -81,6 +82,20 @@ meas tran t_settle when error=0.01 cross=last
 let settle_us = 1e6 * t_settle
 set nsink_settle_us = $&settle_us
 
+* POWER-DOWN
+* The bias current stays on and is drawn from the bench rail, so vmeas
+* carries the leakage of the bias block alone.
+alter vpd dc = 1.8
+op
+let v_pd_pb = v(pb)
+let v_pd_nb = v(nb)
+let v_pd_nsink = v(nsink)
+let i_pd_bias = 1e9 * i(vmeas)
+set pd_pb_v = $&v_pd_pb
+set pd_nb_v = $&v_pd_nb
+set pd_nsink_v = $&v_pd_nsink
+set pd_bias_supply_na = $&i_pd_bias
+
 * FIGURES
 echo "pb_v = $pb_v"
 echo "pbf_v = $pbf_v"
@@ -95,5 +110,9 @@ echo "filter_cap_pf = $filter_cap_pf"
 echo "nsink_noise_nv = $nsink_noise_nv"
 echo "filter_corner_khz = $filter_corner_khz"
 echo "nsink_settle_us = $nsink_settle_us"
+echo "pd_pb_v = $pd_pb_v"
+echo "pd_nb_v = $pd_nb_v"
+echo "pd_nsink_v = $pd_nsink_v"
+echo "pd_bias_supply_na = $pd_bias_supply_na"
 .endc
 .end

@@ -27,7 +27,7 @@ Egate gdrv 0 vref vg 1e4
 Vgate gate gdrv 0 ac 0
 Itest 0 vg 0 ac 0
 
-Xdut out vg gate nsink nrep vss eo_output
+Xdut out vg gate nsink nrep vss 0 eo_output
 
 .control
 set num_threads=1

@@ -20,7 +20,7 @@ Iprobe2 0 v2r dc 0 ac 0
 
 * STAGES
 X1 vdd1 0 vg vref v1 v1r pb eo_stage1
-X2 vdd2 0 v1 v1r v2 v2r v3 pb eo_stage2
+X2 vdd2 0 v1 v1r v2 v2r v3 pb vg vref eo_stage2
 
 * STAGE 3 FOLLOWER STAND-INS
 XF1 0 v2 f1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=8
@@ -51,7 +51,7 @@ set gm1_ms = "$&gm1"
 set gm2_ms = "$&gm2"
 
 * HEADROOM
-let hr = vector(10)
+let hr = vector(13)
 let hr[0] = @m.x1.xmt.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let hr[1] = @m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let hr[2] = @m.x1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x1.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -62,6 +62,9 @@ let hr[6] = @m.x2.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x2.xmp1.msky130_fd
 let hr[7] = @m.x2.xmp2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x2.xmp2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let hr[8] = @m.x2.xmn1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x2.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let hr[9] = @m.x2.xmn2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.x2.xmn2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let hr[10] = @m.x2.xmft.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x2.xmft.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let hr[11] = @m.x2.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x2.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let hr[12] = @m.x2.xmf2.msky130_fd_pr__pfet_01v8_lvt[vds] - @m.x2.xmf2.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let hr_min = vecmin(hr)
 set hr_min_v = "$&hr_min"
 let hr_tail1 = hr[0]

@@ -37,10 +37,10 @@ Cn acn v2r 1
 Vout out 0 0.88
 Vvg vg 0 0.5
 Vnsink nsink 0 0
-Xload out vg v3 nsink nsink vss eo_output
+Xload out vg v3 nsink nsink vss 0 eo_output
 Cmiller v3 0 2.0p
 
-Xdut vdd vss v2 v2r v3 pbf nb eo_stage3
+Xdut vdd vss v2 v2r v3 pbf nb 0 eo_stage3
 
 .control
 set num_threads=1

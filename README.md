@@ -121,6 +121,7 @@ In the sign-off run at commit f3c7acc, `signoff run signoff/eo_core.toml` found 
 | ibias | input | 10 uA into the pin | bias reference |
 | out | output | 0.83 to 0.88 V | output current, 0.2 to 0.7 mA into the pin |
 | trim0 to trim4 | input | 0 or vdd | static trim code, trim4 is the MSB |
+| pd | input | 0 or vdd | power-down, active high |
 
 ## Trim
 
