@@ -82,6 +82,9 @@ blocks:
 	  ngspice -b bench/blocks/$${block}_tb.sp > build/blocks/$$block.log 2>&1 || { tail -20 build/blocks/$$block.log; exit 1; }; \
 	  grep -E '^[a-z0-9_]+ = ' build/blocks/$$block.log; \
 	done
+	@echo "== eo_output with the drawn length of diffusion"; \
+	ngspice -b bench/blocks/eo_output_lod_tb.sp > build/blocks/eo_output_lod.log 2>&1 || { tail -20 build/blocks/eo_output_lod.log; exit 1; }; \
+	grep -E '^[a-z0-9_]+ = ' build/blocks/eo_output_lod.log
 
 # CHECKS
 check: test signoff pending

@@ -83,7 +83,8 @@ proc tap {p args} {
 }
 
 # Tap ring 0.53 wide inside the box x1 y1 x2 y2
-proc ring {p x1 y1 x2 y2} {
+proc ring {p args} {
+    lassign [coords {*}$args] x1 y1 x2 y2
     foreach {a b c d} {$x1 $y1 $x2 $y1+0.53 $x1 $y2-0.53 $x2 $y2 $x1 $y1+0.53 $x1+0.53 $y2-0.53 $x2-0.53 $y1+0.53 $x2 $y2-0.53} {
         tap $p [expr $a] [expr $b] [expr $c] [expr $d]
     }
@@ -710,7 +711,7 @@ if {[catch {
     save eo_core
     gds write eo_core.gds
 } message]} {
-    puts "layout: failed: $message"
+    puts "layout: failed: $message"; puts $::errorInfo
     quit -noprompt
 }
 puts "layout: done"
