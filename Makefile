@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CORNER ?= tt_1v80_27
 CONFIG := signoff/elastic_ohm.toml
-BENCHES := function trim drift model noise thd ac zvg loop step supply op recovery idle swing split pd_static pd_wake pd_entry
+BENCHES := function trim drift model model_thd noise thd ac zvg loop step supply op recovery idle swing split pd_static pd_wake pd_entry
 JOBS ?= $(shell nproc)
 BLOCKS := eo_stage1 eo_stage2 eo_stage3 eo_output eo_bias eo_rin
 VENV := build/venv

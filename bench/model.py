@@ -1,8 +1,11 @@
 """Block runs at the corner, the error and noise model fitted to them, and the
-model's agreement with the transistors."""
+model's agreement with the transistors. With the argument thd it prints the
+THD agreement alone, so that the noise and Z_vg rows run without the two
+long transient runs."""
 
 import json
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -178,7 +181,7 @@ def distortion(code, fin):
                      ["fundamental", "hd2", "hd3", "thd_percent"])
 
 
-def main():
+def main(thd=False):
     folder = decks.folder()
     celsius = decks.corner_temperature()
     code, tester = decks.trimmed_code("model", readings=True)
@@ -189,7 +192,7 @@ def main():
     operating = closed_loop(code)
     open_loop(code)
     finger = sink_finger(operating["vg"], operating["nsink"], unit_ratio)
-    harmonics = {fin: distortion(code, fin) for fin in THD_FREQUENCIES}
+    harmonics = {fin: distortion(code, fin) for fin in THD_FREQUENCIES} if thd else {}
 
     # FIT
     runs = model.BlockRuns(
@@ -222,6 +225,15 @@ def main():
     model_zvg = abs(model.zvg(parameters, 1e6))
 
     print(f"code = {code}")
+    if thd:
+        for fin, values in harmonics.items():
+            label = f"{fin / 1e6:g}mhz"
+            measured = 20 * math.log10(values["thd_percent"] / 100)
+            predicted = model.thd_db(parameters, fin, VIN_PP)
+            print(f"model_thd_{label}_db = {predicted:.3f}")
+            print(f"transistor_thd_{label}_db = {measured:.3f}")
+            print(f"thd_{label}_agreement_db = {abs(predicted - measured):.3f}")
+        return
     for name, value in parameters.summary().items():
         print(f"fit_{name} = {value:.6g}")
     for name, value in terms.items():
@@ -232,14 +244,9 @@ def main():
     print(f"model_zvg_ohm = {model_zvg:.4f}")
     print(f"transistor_zvg_ohm = {transistor_zvg:.4f}")
     print(f"zvg_agreement_db = {model.agreement_db(model_zvg, transistor_zvg):.4f}")
-    for fin, values in harmonics.items():
-        label = f"{fin / 1e6:g}mhz"
-        measured = 20 * math.log10(values["thd_percent"] / 100)
-        predicted = model.thd_db(parameters, fin, VIN_PP)
-        print(f"model_thd_{label}_db = {predicted:.3f}")
-        print(f"transistor_thd_{label}_db = {measured:.3f}")
-        print(f"thd_{label}_agreement_db = {abs(predicted - measured):.3f}")
 
 
 if __name__ == "__main__":
-    decks.command(main, "model")
+    if sys.argv[1:] not in ([], ["thd"]):
+        sys.exit("usage: model.py [thd]")
+    decks.command(lambda: main(sys.argv[1:] == ["thd"]), "model")

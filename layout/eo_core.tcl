@@ -1,28 +1,25 @@
 # PROCEDURES
-# Microns throughout, on the 5 nm grid of 200 internal units a micron. The
-# coordinates given to rect, via, run and tap are expressions in the
-# caller's variables.
+# Microns on the 5 nm grid, 200 internal units a micron. Coordinates given
+# to rect, via, run, tap and grow are expressions in the caller's variables.
 
 proc u {value} {expr {round($value * 200.0)}}
 proc coords {args} {uplevel 2 [list lmap _ $args {expr $_}]}
+proc mid {box} {expr {([lindex $box 1] + [lindex $box 3]) / 2.0}}
 
 proc rect {layer args} {
-    lassign [coords {*}$args] x1 y1 x2 y2
-    box values [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
+    box values {*}[lmap value [coords {*}$args] {u $value}]
     paint $layer
 }
 
-# Via of kind mcon or via1 to via3 centred at x y; the kit procedures add
-# the metal enclosures
+# Via of kind mcon or via1 to via3 centred at x y, with the kit's enclosures
 proc via {kind args} {
     lassign [coords {*}$args] x y hx hy
     box values [u [expr {$x - $hx}]] [u [expr {$y - $hy}]] [u [expr {$x + $hx}]] [u [expr {$y + $hy}]]
     sky130::${kind}_draw
 }
 
-proc stack {x y from to {half 0.2}} {
-    for {set level $from} {$level < $to} {incr level} {via via$level $x $y $half $half}
-}
+# Via1 and via2 from metal1 to metal3
+proc stack {x y {half 0.2}} {foreach kind {via1 via2} {via $kind $x $y $half $half}}
 
 # Track from x1 y1 to x2 y2, half wide about its centre line
 proc run {layer args} {
@@ -45,19 +42,17 @@ proc pin {name layer x y half} {
 # layer, relative to the cell origin
 proc part {key type params} {
     load $key
-    sky130::${type}_draw [dict merge [sky130::${type}_defaults] $params]
+    sky130::sky130_fd_pr__${type}_draw [dict merge [sky130::sky130_fd_pr__${type}_defaults] $params]
     save $key
     set file [open $key.mag]
-    set boxes {}
     while {[gets $file line] >= 0} {
         regexp {^<< (\S+) >>} $line -> layer
-        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} continue
-        lassign [expr {[dict exists $boxes $layer] ? [dict get $boxes $layer] : {1e9 1e9 -1e9 -1e9}}] a b c d
-        dict set boxes $layer [list [expr {min($a, $x1 * 0.005)}] [expr {min($b, $y1 * 0.005)}] \
-            [expr {max($c, $x2 * 0.005)}] [expr {max($d, $y2 * 0.005)}]]
+        if {[regexp {^rect (\S+ \S+ \S+ \S+)} $line -> box]} {dict lappend rects $layer $box}
     }
     close $file
-    return $boxes
+    dict map {layer list} $rects {
+        lmap i {0 1 2 3} f {min min max max} {expr {[tcl::mathfunc::$f {*}[lmap r $list {lindex $r $i}]] * 0.005}}
+    }
 }
 
 # A transistor cell for rows, gate contact on top. Its strips carry local
@@ -65,10 +60,11 @@ proc part {key type params} {
 # which keeps the drain-to-gate and drain-to-drain coupling low.
 proc device {key type params} {
     set boxes [part $key $type [dict merge {guard 0 topc 1 botc 0 viasrc 0 viadrn 0} $params]]
-    lassign [dict get $boxes [expr {[string match *pfet* $type] ? "pdiff" : "ndiff"}]] dx1 dy1 dx2 dy2
+    set p [string match pfet* $type]
+    lassign [dict get $boxes [expr {$p ? "pdiff" : "ndiff"}]] dx1 dy1 dx2 dy2
     lassign [dict get $boxes polycont] - py1 - py2
     set nf [dict get [dict merge {nf 1} $params] nf]
-    set ::shape($key) [dict create cell $key dx1 $dx1 dy1 $dy1 w [expr {$dy2 - $dy1}] p [string match *pfet* $type] \
+    set ::shape($key) [dict create cell $key nf $nf dx1 $dx1 dy1 $dy1 w [expr {$dy2 - $dy1}] p $p \
         pitch [expr {($dx2 - $dx1 - 0.29) / $nf}] py1 [expr {$py1 - 0.03}] py2 [expr {$py2 + 0.03}]]
 }
 
@@ -82,14 +78,6 @@ proc tap {p args} {
     foreach layer [list ${kind}cont mcon] {rect $layer $x1+$dx $y1+$dy $x2-$dx $y2-$dy}
 }
 
-# Tap ring 0.53 wide inside the box x1 y1 x2 y2
-proc ring {p args} {
-    lassign [coords {*}$args] x1 y1 x2 y2
-    foreach {a b c d} {$x1 $y1 $x2 $y1+0.53 $x1 $y2-0.53 $x2 $y2 $x1 $y1+0.53 $x1+0.53 $y2-0.53 $x2-0.53 $y1+0.53 $x2 $y2-0.53} {
-        tap $p [expr $a] [expr $b] [expr $c] [expr $d]
-    }
-}
-
 # Letters of a pattern such as "D A8 B14 A8 D", one a finger
 proc fingers {pattern} {
     concat {*}[lmap token $pattern {regexp {^([A-Za-z])(\d*)$} $token -> letter n; lrepeat [expr {$n eq "" ? 1 : $n}] $letter}]
@@ -97,11 +85,12 @@ proc fingers {pattern} {
 
 proc span {key pattern} {expr {[llength [fingers $pattern]] * [dict get $::shape($key) pitch] + 0.29}}
 
-# Widens the x range of net in the dict named by name to cover x
-proc grow {name net x} {
+# Widens the x range of net in the dict named by name to cover every x
+proc grow {name net args} {
     upvar $name boxes
     lassign [dict get $boxes $net] a b c d
-    dict set boxes $net [list [expr {min($a, $x)}] $b [expr {max($c, $x)}] $d]
+    set xs [coords {*}$args]
+    dict set boxes $net [list [tcl::mathfunc::min $a {*}$xs] $b [tcl::mathfunc::max $c {*}$xs] $d]
 }
 
 # ROW
@@ -140,7 +129,8 @@ proc row {key x0 y0 pattern nets args} {
         dict set tracks $net [list 1e9 $y -1e9 [expr {$y + [dict get $widths $net]}]]
         set y [expr {$y + [dict get $widths $net] + $gap}]
     }
-    lassign [list [expr {$y0 - 0.88}] [expr {$y0 - 0.35}]] b1 b2
+    set b1 [expr {$y0 - 0.88}]
+    set b2 [expr {$y0 - 0.35}]
     for {set k 0} {$k <= $n} {incr k} {
         set net [lindex $strips $k]
         set x [expr {$x0 + 0.145 + $k * $pitch}]
@@ -154,10 +144,8 @@ proc row {key x0 y0 pattern nets args} {
         set h [expr {max(0.13, ($d - $b) / 2.0 - 0.07)}]
         set yc [expr {($b + $d) / 2.0}]
         rect m1 $x-0.13 $yc-$h-0.06 $x+0.13 $yc+$h+0.06
-        rect mcon $x-0.085 $yc-$h $x+0.085 $yc+$h
-        rect via1 $x-0.13 $yc-$h $x+0.13 $yc+$h
-        grow tracks $net [expr {$x - 0.2}]
-        grow tracks $net [expr {$x + 0.2}]
+        foreach {layer half} {mcon 0.085 via1 0.13} {rect $layer $x-$half $yc-$h $x+$half $yc+$h}
+        grow tracks $net $x-0.2 $x+0.2
     }
 
     # GATE LINES
@@ -171,11 +159,10 @@ proc row {key x0 y0 pattern nets args} {
     for {set i 0} {$i < $n} {incr i} {
         set net [lindex [dict get $nets [lindex $letters $i]] 0]
         set x [expr {$x0 + 0.145 + ($i + 0.5) * $pitch}]
-        lassign [dict get $gates $net] - b - d
-        rect m1 $x-0.13 $y0-$dy1+$py1 $x+0.13 ($b+$d)/2+0.19
-        via via1 $x ($b+$d)/2 0.13 0.13
-        grow gates $net [expr {$x - 0.3}]
-        grow gates $net [expr {$x + 0.3}]
+        set yl [mid [dict get $gates $net]]
+        rect m1 $x-0.13 $y0-$dy1+$py1 $x+0.13 $yl+0.19
+        via via1 $x $yl 0.13 0.13
+        grow gates $net $x-0.3 $x+0.3
     }
 
     # JOINS
@@ -183,12 +170,10 @@ proc row {key x0 y0 pattern nets args} {
     set xj [expr {$side eq "left" ? $x0 - 0.6 : $x1 + 0.6}]
     foreach net $lines {
         if {$net ne $tap && ![dict exists $tracks $net]} continue
-        lassign [dict get $gates $net] - b - d
-        set yl [expr {($b + $d) / 2.0}]
+        set yl [mid [dict get $gates $net]]
         set yt [expr {$b1 + 0.2}]
         if {$net ne $tap} {
-            lassign [dict get $tracks $net] - b - d
-            set yt [expr {($b + $d) / 2.0}]
+            set yt [mid [dict get $tracks $net]]
             via via1 $xj $yt 0.13 0.13
             grow tracks $net $xj
         }
@@ -210,11 +195,12 @@ proc row {key x0 y0 pattern nets args} {
         rect m2 $a-0.2 $b $c+0.2 $d
     }
     set r [dict create x0 $x0 x1 $x1 y0 $y0 y1 $y1 top $top bar [list $b1 $b2] left $left right $right p $p tracks $tracks lines $gates]
-    if {$bus ne ""} {lappend ::taps [list $bus $r]}
+    if {$bus ne ""} {lappend ::taps $bus $r}
     return $r
 }
 
 proc centred {key xc y pattern nets args} {row $key [expr {$xc - [span $key $pattern] / 2.0}] $y $pattern $nets {*}$args}
+proc above {r {gap 1.2}} {expr {[dict get $r top] + $gap}}
 proc across {x rows} {lmap r $rows {expr {$x > [dict get $r x0] && $x < [dict get $r x1] ? $r : [continue]}}}
 
 # Via2 from the track (or else the line) of net in row r up to metal3 at x,
@@ -228,14 +214,20 @@ proc hook {r net x {half 0.2}} {
     return $yc
 }
 
-# Metal3 at x through the tracks or lines of nets in rows
-proc riser {x rows nets {half 0.2}} {
-    set ys {}
-    foreach r $rows {
-        foreach net $nets {
-            if {[dict exists $r tracks $net] || [dict exists $r lines $net]} {lappend ys [hook $r $net $x $half]}
-        }
-    }
+# Metal1 from the tap strip of row r out to x, and up to metal3 there;
+# returns the y centre
+proc strap {r x {half 0.2}} {
+    lassign [dict get $r bar] b1 b2
+    rect m1 min($x-0.3,[dict get $r left]) $b1 max($x+0.3,[dict get $r right]) $b2
+    stack $x ($b1+$b2)/2 $half
+    return [expr {($b1 + $b2) / 2.0}]
+}
+
+# Metal3 at x through the tracks or lines of net in rows
+proc riser {x rows net {half 0.2}} {
+    set ys [lmap r $rows {
+        expr {[dict exists $r tracks $net] || [dict exists $r lines $net] ? [hook $r $net $x $half] : [continue]}
+    }]
     run m3 $x [tcl::mathfunc::min {*}$ys] $x [tcl::mathfunc::max {*}$ys] $half
     return $ys
 }
@@ -243,19 +235,12 @@ proc riser {x rows nets {half 0.2}} {
 # EO_OUTPUT
 # Bottom to top: the res_high_po array (degeneration, replica and shift
 # units), four sink rows, and the common-gate row with the power-down switch.
-set sizes(output) {
-    sink {w 4 l 0.6}  rows {36 16 36 36}  island 5
-    cg {w 5 l 0.15 nf 60 botc 1 viasrc 100 viadrn 100}  pd {w 2 l 0.15}
-    unit {w 1.41 l 42.21 guard 0}
-}
-
 proc draw_output {xc ya} {
-    global at sizes
-    dict with sizes(output) {}
-    device sink sky130_fd_pr__nfet_01v8_lvt $sink
-    device cg sky130_fd_pr__nfet_01v8_lvt $cg
-    device pd sky130_fd_pr__nfet_01v8 $pd
-    set boxes [part unit sky130_fd_pr__res_high_po_1p41 $unit]
+    global at
+    device sink nfet_01v8_lvt {w 4 l 0.6}
+    device cg nfet_01v8_lvt {w 5 l 0.15 nf 60 botc 1 viasrc 100 viadrn 100}
+    device pd nfet_01v8 {w 2 l 0.15}
+    set boxes [part unit res_high_po_1p41 {w 1.41 l 42.21 guard 0}]
     lassign [dict get $boxes metal1] - - hx hhi
     set hlo [expr {[lindex [dict get $boxes ppolyres] 3] + 0.025}]
     load eo_core
@@ -274,7 +259,7 @@ proc draw_output {xc ya} {
         set role [lindex $roles $i]
         set x [expr {$xr0 + $i * $pitch}]
         place unit $x $yr
-        dict set unitx $role $x
+        set xunit($role) $x
         if {$role eq "deg"} {via via1 $x $yr+$hm 0.5 $hh-0.2}
         if {$role in {deg d}} {via via1 $x $yr-$hm 0.5 $hh-0.2}
         if {$role eq "d"} {rect m1 $x-$hx $yr-$hhi $x+$hx $yr+$hhi}
@@ -284,16 +269,8 @@ proc draw_output {xc ya} {
     for {set x $xr0} {$x < $xr1} {set x [expr {$x + 4 * $pitch}]} {via via2 $x $yr-$hm 0.4 $hh-0.3}
     dict set at vss_bus [list [expr {$yr - $hhi + 0.1}] [expr {$yr - $hlo - 0.1}]]
     foreach {a b depth} {rep1 rep2 24.4 sh1 sh2 25.1} {
-        set xa [dict get $unitx $a]
-        set xb [dict get $unitx $b]
-        foreach x [list $xa $xb] {rect m1 $x-0.2 $yr-$depth $x+0.2 $yr-$hhi+0.05}
-        rect m1 $xa-0.2 $yr-$depth $xb+0.2 $yr-$depth+0.4
-    }
-    set riser [expr {$yr + $hhi + 0.85}]
-    foreach role {sh1 rep1 sh2} {
-        set x [dict get $unitx $role]
-        rect m1 $x-0.2 $yr+$hhi-0.05 $x+0.2 $riser+0.25
-        stack $x $riser 1 3
+        foreach x [list $xunit($a) $xunit($b)] {rect m1 $x-0.2 $yr-$depth $x+0.2 $yr-$hhi+0.05}
+        rect m1 $xunit($a)-0.2 $yr-$depth $xunit($b)+0.2 $yr-$depth+0.4
     }
 
     # SINK ROWS
@@ -305,23 +282,27 @@ proc draw_output {xc ya} {
     set options {tap vss order {sdeg vg} widths {sdeg 1.0 vg 1.0} lines {nsink sdeg}}
     set y [expr {$yr + $hhi + 2.2}]
     set pieces {}
-    foreach count $rows {
+    foreach count {36 16 36 36} {
         if {$count > 20} {
             lappend pieces [centred sink $xc $y "D K$count D" $nets {*}$options]
         } else {
-            set middle [span sink "E$island R2 E$island"]
+            set middle [span sink "E5 R2 E5"]
             set x [expr {$xc - $middle / 2.0 - 2.0 - [span sink "D K$count D"]}]
             lappend pieces [row sink $x $y "D K$count D" $nets {*}$options]
-            set replica [centred sink $xc $y "E$island R2 E$island" $nets tap vss order {nreps nrepd} lines {nrep nreps}]
+            set replica [centred sink $xc $y "E5 R2 E5" $nets tap vss order {nreps nrepd} lines {nrep nreps}]
             lappend pieces [row sink [expr {$xc + $middle / 2.0 + 2.0}] $y "D K$count D" $nets {*}$options side right]
         }
-        set y [expr {[dict get [lindex $pieces end] top] + 1.2}]
+        set y [above [lindex $pieces end]]
     }
-    set x [dict get $unitx rep2]
-    rect m1 $x-0.3 $yr+$hhi-0.05 $x+0.3 [lindex [dict get [lindex $pieces 0] bar] 0]+0.1
+
+    # replica and shift units up to the replica row, rep2 to the vss tap
+    rect m1 $xunit(rep2)-0.3 $yr+$hhi-0.05 $xunit(rep2)+0.3 [lindex [dict get [lindex $pieces 0] bar] 0]+0.1
+    set yv [expr {$yr + $hhi + 0.85}]
     foreach role {sh1 rep1 sh2} net {nrep nreps nrepd} {
-        set x [dict get $unitx $role]
-        run m3 $x $riser $x [set yt [hook $replica $net $x]]
+        set x $xunit($role)
+        rect m1 $x-0.2 $yr+$hhi-0.05 $x+0.2 $yv+0.25
+        stack $x $yv
+        run m3 $x $yv $x [set yt [hook $replica $net $x]]
         dict set at $net [list $x $yt]
     }
 
@@ -341,7 +322,6 @@ proc draw_output {xc ya} {
     # Gate contacts alternate top and bottom; both bars are joined at the
     # ends, and the metal2 strap over the top bar carries v3 to the right.
     dict with ::shape(cg) {}
-    set nf [dict get $cg nf]
     set y0 [expr {$y + 0.56}]
     set x0 [expr {$xc - ($nf * $pitch + 0.29) / 2.0}]
     set x1 [expr {$x0 + $nf * $pitch + 0.29}]
@@ -359,7 +339,7 @@ proc draw_output {xc ya} {
     foreach x [list $x0-0.5 $x1+0.5] {rect m1 $x-0.2 $y0-0.56 $x+0.2 $y1+0.56}
     for {set x [expr {$x0 + 0.5}]} {$x < $x1} {set x [expr {$x + 2.0}]} {rect via1 $x-0.13 $y1+0.23 $x+0.13 $y1+0.49}
     tap 0 $x0-0.3 $y0-1.44 $x1+0.3 $y0-0.91
-    lappend ::taps [list left [dict create bar [list [expr {$y0 - 1.44}] [expr {$y0 - 0.91}]] left [expr {$x0 - 0.3}] right [expr {$x1 + 0.3}] p 0]]
+    lappend ::taps left [dict create bar [list [expr {$y0 - 1.44}] [expr {$y0 - 0.91}]] left [expr {$x0 - 0.3}] right [expr {$x1 + 0.3}] p 0]
     foreach dx {-11 11} {
         set x [expr {$xc + $dx}]
         set ys [riser $x [across $x $pieces] vg 0.5]
@@ -396,28 +376,22 @@ proc draw_output {xc ya} {
 # The input pair is folded into two rows around its mirror, the halves
 # crossed between the rows so that each drain track covers half a row. The
 # tail stands beside the mirror in an n-well joined to the upper row's.
-set sizes(stage1) {
-    pair {w 8 l 1.2}  rows {{D A16 B14 D} {D B16 A14 D}}
-    tail {w 4 l 1}  tails {E T6 E}
-    load {w 3.5 l 3}  loads {D B A A B D}
-}
-
 proc draw_stage1 {x0 y0} {
-    global at sizes
-    dict with sizes(stage1) {}
-    foreach key {pair tail load} type {pfet pfet nfet} {device s1_$key sky130_fd_pr__${type}_01v8_lvt [set $key]}
+    global at
+    device s1_pair pfet_01v8_lvt {w 8 l 1.2}
+    device s1_tail pfet_01v8_lvt {w 4 l 1}
+    device s1_load nfet_01v8_lvt {w 3.5 l 3}
     load eo_core
     set nets {A {vgs v1r tail1} B {vref v1 tail1} D {tail1 tail1 tail1}}
     set options {tap vdd order {tail1 v1 v1r} widths {v1 0.3 v1r 0.3} lines {vgs vref tail1}}
-    set low [row s1_pair $x0 $y0 [lindex $rows 0] $nets {*}$options]
+    set low [row s1_pair $x0 $y0 "D A16 B14 D" $nets {*}$options]
     set x1 [dict get $low x1]
-    set y [expr {[dict get $low top] + 1.2}]
-    set mirror [centred s1_load [expr {($x0 + $x1) / 2.0}] $y $loads \
+    set mirror [centred s1_load [expr {($x0 + $x1) / 2.0}] [above $low] "D B A A B D" \
         {A {v1r v1r vss} B {v1r v1 vss} D {v1 v1 v1}} tap vss order {v1 v1r} widths {v1 0.3 v1r 0.3} lines {v1r v1}]
-    set tail [row s1_tail [expr {$x1 - 0.5 - [span s1_tail $tails]}] $y $tails \
+    set tail [row s1_tail [expr {$x1 - 0.5 - [span s1_tail "E T6 E"]}] [above $low] "E T6 E" \
         {T {pb tail1 vdd} E {vdd vdd vdd}} tap vdd order {tail1} lines {pb vdd} side right bus ""]
     set y [expr {max([dict get $mirror top], [dict get $tail top]) + 1.2}]
-    set high [row s1_pair $x0 $y [lindex $rows 1] $nets {*}$options]
+    set high [row s1_pair $x0 $y "D B16 A14 D" $nets {*}$options]
     rect nwell [dict get $tail x0]-0.5 [dict get $tail y1] [dict get $tail x1]+0.5 $y-0.9
     set x [expr {[dict get $tail x1] + 0.6}]
     rect m1 $x-0.2 [lindex [dict get $tail bar] 0] $x+0.2 [lindex [dict get $high bar] 1]
@@ -442,34 +416,30 @@ proc draw_stage1 {x0 y0} {
 # STAGE 2
 # Bottom to top: both tails on one diffusion, the feedforward pair beside
 # the input pair (their drain tracks run straight on from one to the other),
-# and the mirror.
-set sizes(stage2) {
-    tail {w 4 l 1}  tails {E T6 U6 T6 E}
-    ff {w 8 l 0.5}  ffs {D F2 G2 F2 G4 F2 D}
-    pair {w 8 l 0.35}  pairs {D A4 B8 A8 B8 A4 D}
-    load {w 6 l 1}  loads {D B2 A4 B2 D}
-    cm1 {w 15.8 l 15.8}  cm2 {w 22.4 l 22.4}
-}
-
+# and the mirror. The stage-3 followers stand beside the mirror, so that v2
+# and v2r stay short; f2 and f2r run over to stage 3 instead.
 proc draw_stage2 {xc y0} {
-    global at sizes
-    dict with sizes(stage2) {}
-    foreach key {tail ff pair load} type {pfet pfet pfet nfet} {device s2_$key sky130_fd_pr__${type}_01v8_lvt [set $key]}
+    global at
+    device s2_tail pfet_01v8_lvt {w 4 l 1}
+    device s2_ff pfet_01v8_lvt {w 8 l 0.5}
+    device s2_pair pfet_01v8_lvt {w 8 l 0.35}
+    device s2_load nfet_01v8_lvt {w 6 l 1}
     load eo_core
+    set pairs {D A4 B8 A8 B8 A4 D}
+    set ffs {D F2 G2 F2 G4 F2 D}
     set xp [expr {$xc - [span s2_pair $pairs] / 2.0}]
     set xf [expr {$xp - 2.5 - [span s2_ff $ffs]}]
-    set tail [centred s2_tail [expr {($xf + $xp + [span s2_pair $pairs]) / 2.0}] $y0 $tails \
+    set tail [centred s2_tail [expr {($xf + $xp + [span s2_pair $pairs]) / 2.0}] $y0 "E T6 U6 T6 E" \
         {T {pb tail2 vdd} U {pb ftail vdd} E {vdd vdd vdd}} tap vdd order {tail2 ftail} lines {pb vdd}]
-    set y [expr {[dict get $tail top] + 1.2}]
-    set ff [row s2_ff $xf $y $ffs {F {vgs v2r ftail} G {vref v2 ftail} D {ftail ftail ftail}} \
+    set ff [row s2_ff $xf [above $tail] $ffs {F {vgs v2r ftail} G {vref v2 ftail} D {ftail ftail ftail}} \
         tap vdd order {ftail v2r v2} widths {v2r 0.3 v2 0.3} lines {vgs vref ftail}]
-    set pair [row s2_pair $xp $y $pairs {A {v1 v2r tail2} B {v1r v2 tail2} D {tail2 tail2 tail2}} \
+    set pair [row s2_pair $xp [above $tail] $pairs {A {v1 v2r tail2} B {v1r v2 tail2} D {tail2 tail2 tail2}} \
         tap vdd order {tail2 v2r v2} widths {v2r 0.3 v2 0.3} lines {v1 v1r tail2}]
     foreach net {v2r v2} {
         lassign [dict get $ff tracks $net] a b c d
         rect m2 $c $b [lindex [dict get $pair tracks $net] 0] $d
     }
-    set mirror [centred s2_load [expr {$xc + 6.0}] [expr {[dict get $pair top] + 1.2}] $loads \
+    set mirror [centred s2_load [expr {$xc + 6.0}] [above $pair] "D B2 A4 B2 D" \
         {A {v2r v2r vss} B {v2r v2 vss} D {vss vss vss}} tap vss order {v2 v2r} widths {v2 0.3 v2r 0.3} lines {v2r vss} side right]
 
     # tails, inputs from stage 1 and drains to the mirror
@@ -486,51 +456,69 @@ proc draw_stage2 {xc y0} {
     }
     foreach net {v2r v2} dx {5.5 6.5} {riser [expr {$xc + $dx}] [list $pair $mirror] $net}
     dict set at stage2_tail $tail
-    dict set at stage2_mirror $mirror
     dict set at stage2_top [dict get $mirror top]
+
+    # FOLLOWERS
+    set x1 [dict get $mirror x1]
+    set r [row s3_follow [expr {$x1 + 4.2}] [expr {[dict get $mirror y0] - 1.0}] "D F4 G8 F4 D" \
+        {F {v2 vss f2} G {v2r vss f2r} D {vss vss vss}} tap vdd order {vss f2 f2r} \
+        widths {vss 0.8} lines {v2 v2r vss} side right bus ""]
+
+    # gates from the mirror drains, drains to the mirror's tap
+    foreach net {v2r v2} dx {2.2 3.6} {
+        set x [expr {$x1 + $dx}]
+        dict set at $net [list $x [lindex [riser $x [list $mirror $r] $net] end]]
+    }
+    set x [expr {$x1 + 2.9}]
+    run m3 $x [strap $mirror $x 0.26] $x [hook $r vss $x]
+
+    # f2 and f2r over to stage 3, the n-well tap through the source row
+    set xr [dict get $r x1]
+    foreach net {f2 f2r} dx {1.3 2.0} {
+        set x [expr {$xr + $dx}]
+        lassign [dict get $at $net] xs ys
+        via via2 $x $ys 0.14 0.14
+        run m3 $x $ys $x [hook $r $net $x]
+        run m2 $x $ys $xs $ys
+    }
+    set x [expr {$xr + 2.9}]
+    run m3 $x [strap [dict get $at sourcerow] $x] $x [strap $r $x]
 }
 
 # STAGE 3
 # Bottom to top: the tail rows, the input pair in two crossed rows, the
 # mirror load, the power-down switches of the follower outputs and the
-# follower current sources. The followers stand beside the stage-2 mirror,
-# so that v2 and v2r stay short; f2 and f2r run over to stage 3 instead.
-set sizes(stage3) {
-    tail {w 4 l 2}  tails {{E T20 E} {E T20 E} {E T20 E} {E T20 E} {E T20 E} {E T20 E}}
-    pair {w 5 l 0.3}  pairs {{D N8 M14 N8 D} {D M8 N14 M8 D}}
-    load {w 5 l 0.42}  loads {D P6 R12 P6 D}
-    follow {w 5 l 0.35}  follows {D F4 G8 F4 D}
-    source {w 4 l 1}  sources {D S8 U16 S8 D}
-    off {w 0.42 l 0.15}
-}
-
+# follower current sources.
 proc draw_stage3 {xc y0 xv} {
-    global at sizes
-    dict with sizes(stage3) {}
-    foreach key {tail pair load follow source} type {nfet nfet pfet pfet pfet} {device s3_$key sky130_fd_pr__${type}_01v8_lvt [set $key]}
-    device s3_off sky130_fd_pr__nfet_01v8 $off
+    global at
+    device s3_tail nfet_01v8_lvt {w 4 l 2}
+    device s3_pair nfet_01v8_lvt {w 5 l 0.3}
+    device s3_load pfet_01v8_lvt {w 5 l 0.42}
+    device s3_follow pfet_01v8_lvt {w 5 l 0.35}
+    device s3_source pfet_01v8_lvt {w 4 l 1}
+    device s3_off nfet_01v8 {w 0.42 l 0.15}
     load eo_core
     set y $y0
     set tailrows {}
-    foreach pattern $tails {
+    foreach pattern [lrepeat 6 {E T20 E}] {
         lappend tailrows [centred s3_tail $xc $y $pattern {T {nb tail3 vss} E {vss vss vss}} \
             tap vss order {tail3} widths {tail3 1.0} lines {nb vss} bus right]
-        set y [expr {[dict get [lindex $tailrows end] top] + 1.2}]
+        set y [above [lindex $tailrows end]]
     }
     set pairrows {}
-    foreach pattern $pairs {
+    foreach pattern {{D N8 M14 N8 D} {D M8 N14 M8 D}} {
         lappend pairrows [centred s3_pair $xc $y $pattern {N {f2 v3 tail3} M {f2r d3 tail3} D {tail3 tail3 tail3}} \
             tap vss order {tail3 v3 d3} widths {tail3 0.8 v3 0.8} lines {f2 f2r tail3} bus right]
-        set y [expr {[dict get [lindex $pairrows end] top] + 1.2}]
+        set y [above [lindex $pairrows end]]
     }
-    set loadrow [centred s3_load $xc [expr {$y + 0.8}] $loads {P {d3 v3 vdd} R {d3 d3 vdd} D {vdd vdd vdd}} \
+    set loadrow [centred s3_load $xc [expr {$y + 0.8}] "D P6 R12 P6 D" {P {d3 v3 vdd} R {d3 d3 vdd} D {vdd vdd vdd}} \
         tap vdd order {v3 d3} widths {v3 0.8} lines {d3 vdd} bus right]
-    set y [expr {[dict get $loadrow top] + 2.0}]
+    set y [above $loadrow 2.0]
     set offrows [lmap net {f2 f2r} dx {-5.0 4.3} {row s3_off [expr {$xc + $dx}] $y "X" [list X [list pd $net vss]] start $net tap vss bus right}]
     lassign [dict get [lindex $offrows 0] lines pd] a b c d
     rect m2 $c $b [lindex [dict get [lindex $offrows 1] lines pd] 0] $d
     dict set at pd3 [list [expr {$xc + 8.5}] [hook [lindex $offrows 1] pd [expr {$xc + 8.5}]]]
-    set sourcerow [centred s3_source $xc [expr {[dict get [lindex $offrows 1] top] + 2.0}] $sources \
+    set sourcerow [centred s3_source $xc [above [lindex $offrows 1] 2.0] "D S8 U16 S8 D" \
         {S {pbf f2 vdd} U {pbf f2r vdd} D {vdd vdd vdd}} tap vdd order {f2 f2r} lines {pbf vdd} bus right]
 
     # tail node, mirror, follower outputs up to their lines from the followers
@@ -557,54 +545,15 @@ proc draw_stage3 {xc y0 xv} {
     dict set at stage3_right [expr {[dict get [lindex $tailrows 0] right] + 2.0}]
 }
 
-proc draw_followers {} {
-    global at sizes
-    set mirror [dict get $at stage2_mirror]
-    set x1 [dict get $mirror x1]
-    set r [row s3_follow [expr {$x1 + 4.2}] [expr {[dict get $mirror y0] - 1.0}] [dict get $sizes(stage3) follows] \
-        {F {v2 vss f2} G {v2r vss f2r} D {vss vss vss}} tap vdd order {vss f2 f2r} \
-        widths {vss 0.8} lines {v2 v2r vss} side right bus ""]
-
-    # gates from the mirror drains, drains to the mirror's tap
-    foreach net {v2r v2} dx {2.2 3.6} {
-        set x [expr {$x1 + $dx}]
-        dict set at $net [list $x [lindex [riser $x [list $mirror $r] $net] end]]
-    }
-    set x [expr {$x1 + 2.9}]
-    lassign [dict get $mirror bar] b1 b2
-    rect m1 [dict get $mirror right] $b1 $x+0.3 $b2
-    stack $x ($b1+$b2)/2 1 3 0.26
-    run m3 $x ($b1+$b2)/2 $x [hook $r vss $x]
-
-    # f2 and f2r over to stage 3, the n-well tap through the source row
-    set xr [dict get $r x1]
-    foreach net {f2 f2r} dx {1.3 2.0} {
-        set x [expr {$xr + $dx}]
-        lassign [dict get $at $net] xs ys
-        via via2 $x $ys 0.14 0.14
-        run m3 $x $ys $x [hook $r $net $x]
-        run m2 $x $ys $xs $ys
-    }
-    set x [expr {$xr + 2.9}]
-    set source [dict get $at sourcerow]
-    lassign [dict get $r bar] b1 b2
-    lassign [dict get $source bar] c1 c2
-    rect m1 [dict get $r right] $b1 $x+0.3 $b2
-    rect m1 $x-0.3 $c1 [dict get $source left] $c2
-    stack $x ($b1+$b2)/2 1 3
-    stack $x ($c1+$c2)/2 1 3
-    run m3 $x ($c1+$c2)/2 $x ($b1+$b2)/2
-}
-
 # CORE
 # eo_output along the bottom with the resistor array, stages 1 and 2 above
 # the common-gate row, stage 3 to the right with its v3 tracks near the gate
 # strap, and the Miller capacitors above stage 3 beside stage 2. Power runs
 # on metal3 at both sides and on metal4 across.
 proc draw_core {} {
-    global at sizes
-    foreach key {cm2 cm1} {
-        set boxes [part $key sky130_fd_pr__cap_mim_m3_1 [dict get $sizes(stage2) $key]]
+    global at
+    foreach key {cm2 cm1} side {22.4 15.8} {
+        set boxes [part $key cap_mim_m3_1 [list w $side l $side]]
         set plate($key) [dict get $boxes metal3]
         set contact($key) [dict get $boxes mimcapcontact]
     }
@@ -616,20 +565,12 @@ proc draw_core {} {
     draw_stage3 96.0 52.0 $xv
     draw_stage1 8.0 [expr {[dict get $at output_top] + 5.0}]
     draw_stage2 [expr {[lindex [dict get $at v1] 0] - 1.0}] [expr {[dict get $at stage1_top] + 2.1}]
-    draw_followers
 
     # POWER
-    set xvss 1.0
-    set xvdd 3.2
+    lassign {1.0 3.2} xvss xvdd
     set right [expr {[dict get $at stage3_right] + 2.0}]
     set buses [dict create left [list 0 $xvss 1 $xvdd] right [list 0 $right 1 [expr {$right + 2.2}]]]
-    foreach item $::taps {
-        lassign $item side r
-        set xb [dict get $buses $side [dict get $r p]]
-        lassign [dict get $r bar] b1 b2
-        rect m1 min($xb-0.3,[dict get $r left]) $b1 max($xb+0.3,[dict get $r right]) $b2
-        stack $xb ($b1+$b2)/2 1 3 0.26
-    }
+    foreach {side r} $::taps {strap $r [dict get $buses $side [dict get $r p]] 0.26}
     lassign [dict get $at vss_bus] vb1 vb2
     set top [expr {[dict get $at stage2_top] + 1.0}]
     rect m3 -0.6 $vb1 $right+0.6 $vb2
@@ -670,9 +611,14 @@ proc draw_core {} {
     rect m4 ($cx1+$cx2)/2-1 $ycap-1.5 ($cx1+$cx2)/2+1 $cy1+2
 
     # GUARD RING
-    # A p+ ring round the core, tied to vss on the left.
-    ring 0 -0.6 -1.0 $right+4.1 [expr {max($ycap + [lindex $plate(cm2) 3] - [lindex $plate(cm2) 1], $y2) + 2.0}]
-    stack -0.335 ($vb1+$vb2)/2 1 3 0.26
+    # A p+ ring 0.53 wide round the core, tied to vss on the left.
+    set y2 [expr {max($ycap + [lindex $plate(cm2) 3] - [lindex $plate(cm2) 1], $y2) + 2.0}]
+    lassign [list -0.6 -1.0 [expr {$right + 4.1}]] x1 y1 x2
+    foreach {a b c d} {$x1 $y1 $x2 $y1+0.53  $x1 $y2-0.53 $x2 $y2
+                       $x1 $y1+0.53 $x1+0.53 $y2-0.53  $x2-0.53 $y1+0.53 $x2 $y2-0.53} {
+        tap 0 $a $b $c $d
+    }
+    stack -0.335 ($vb1+$vb2)/2 0.26
 
     # PINS
     lassign [dict get $at pb1] x y
@@ -702,8 +648,7 @@ proc draw_core {} {
 }
 
 # BUILD
-# Run by make layout in build/layout. The last line tells make that every
-# cell was drawn and saved.
+# Run by make layout in build/layout. The last line tells make that every cell was saved.
 if {[catch {
     snap internal
     draw_core

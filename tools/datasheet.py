@@ -242,7 +242,7 @@ def number(value):
 def tag(row, source):
     """Source tag of a cell. Model rows carry the model's own prediction or its agreement."""
     figure = row.get("figure", "")
-    if not figure.startswith("model."):
+    if not figure.startswith(("model.", "model_thd.")):
         return source
     if "agreement" in figure:
         return f"model vs {source}"
