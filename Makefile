@@ -41,12 +41,12 @@ pex: $(VENV)/ready layout
 	$(call run_benches,,_extracted)
 
 # MODEL
-# The model bench's block runs at one corner, on the extracted core, and the
-# fitted parameters and agreement figures that it printed.
+# The model benches' block runs at one corner, on the extracted core, and the
+# fitted parameters and agreement figures that they printed.
 model: $(VENV)/ready layout
 	@mkdir -p build/model
-	@signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER) > build/model/$(CORNER).log 2>&1; status=$$?; \
-	grep -h ' = ' build/model/$(CORNER)/spec/model/$(CORNER)/command.log || cat build/model/$(CORNER).log; \
+	@signoff sim $(CONFIG) model model_thd --corner $(CORNER) -j 2 --out build/model/$(CORNER) > build/model/$(CORNER).log 2>&1; status=$$?; \
+	grep -h ' = ' build/model/$(CORNER)/spec/model/$(CORNER)/command.log build/model/$(CORNER)/spec/model_thd/$(CORNER)/command.log || cat build/model/$(CORNER).log; \
 	grep '^row ' build/model/$(CORNER).log; exit $$status
 
 # SWEEP AND DATASHEET

@@ -53,7 +53,16 @@ Drawn core and extraction
 * **Stage-2 mirror fingers of 1.5 um did not connect.** The drain tracks of the generated NMOS row were half the diffusion height less 0.4 um, which left no room for a via1 on a 1.5 um finger. The tracks now split the diffusion height with a 0.16 um gap. The 1.5 um mirror (3/1) was dropped later anyway, because it raised v2 and took the stage-3 follower source under 0.15 V at ss_1v62_m40.
 * **Headroom of -0.06 V on the extracted core.** The op bench judged the layout dummies, whose drain, gate and source sit on one rail. The headroom measurement now leaves out every device with its drain on its source and no current, and prints how many.
 * **Blocks placed twice.** Magic reads a cell from disk when it loads it, so a second build in the same folder added the blocks again at their new places, and DRC found poly spacing errors and the substrate shorted to vdd. make layout now starts from an empty folder.
-* **Cm2 tied to v1 makes the loop more stable.** The planted slip leaves one 2 pF Miller capacitor around stages 2 and 3. core_loop at tt_1v80_27 then read 112 degrees and a gain margin of 43 dB, while Z_vg rose to 5.25 Ohm, because the loop gain at 1 MHz falls by about 11 dB. The fault is therefore caught by the zvg row and not by phase_margin.
+* **Cm2 tied to v1 makes the loop more stable.** The planted slip leaves one 2 pF Miller capacitor around stages 2 and 3. core_loop at tt_1v80_27 then read 112 degrees and a gain margin of 43 dB, while Z_vg rose to 5.25 Ohm, because the loop gain at 1 MHz falls by about 11 dB. The fault is therefore caught by the zvg row and not by phase_margin. With Cm1 at 0.5 pF and Cm2 at 1.0 pF (wideband loop below) the slip leaves 1.5 pF, and Z_vg reads 3.94 Ohm at tt_1v80_27 and 3.56 Ohm at ss_1v62_m40, under the 4 Ohm row, but 4.10, 5.54 and 5.63 Ohm at ff_1v98_85, ff_1v62_85_rhigh and ss_1v62_85 (``signoff sim`` of zvg on a patched copy, extracted core). The fault is still caught, at three corners of five.
+
+Redrawn core
+------------
+
+The core was drawn a second time, as rows from one set of procedures: stage 1 folded into two rows around its mirror, stages 1 and 2 stacked above eo_output (the resistor array, the sink rows and the common-gate row), stage 3 beside them with its v3 tracks next to the gate strap, and the Miller capacitors above stage 3. The area fell from 55,571 to 20,809 um2, and core_loop at ff_1v98_85 and 1.5 V input lost 1.7 degrees to extraction (62.3 on the schematic, 60.6 extracted) against 5.7 degrees before (``signoff sim`` of core_loop with and without ``--schematic``). The vgs pin stands 4.1 um from the vg pin.
+
+* **Replica fingers on isolated diffusions.** The replica's two fingers stood alone at the centre of the sink rows. With sa and sb from the drawn diffusions, the eo_output block bench with the length-of-diffusion parameters (bench/blocks/eo_output_lod_tb.sp, typical corner) reads 0.752 mA of sink current against 0.697 mA with the parameters off. The replica cannot share a diffusion with the sink without a strip that is both the sink's degenerated source (sdeg) and its own source (nreps), so it sits between five dummies on each side on a diffusion of its own at the centre of its row, with the sink on either side. Its fingers then see sa and sb of 4.7 um or more, as the sink's inner fingers do, and the bench reads 0.699 mA.
+* **Guard ring drawn from unevaluated corners.** The ring procedure evaluated expressions such as "x + 4.1" a second time inside expr, which refused them as operands. The ring now takes its corners through the same evaluation as the other drawing procedures.
+* **Planted faults bound to line numbers.** Both layout faults were patches against the long script and no longer applied. They are remade against the new script: the nb and pbf pin positions swapped in the stage-3 procedure, and the Cm2 top-plate line drawn from v1.
 
 Error and noise model
 ---------------------
@@ -63,6 +72,8 @@ The model (elastic_ohm/model.py) is fitted at each corner by the model bench fro
 * **A DC sweep took six minutes.** With the kit's compatibility mode every point of a DC sweep of the whole circuit fell back to gmin stepping (about 1.5 s a point, 241 points). A 100 us transient ramp from 0.4 to 1.6 V gives the same curves in about 3 s. Its capacitive currents are nA against the mA of the signal.
 * **Loop-gain fit 1.9 dB and 11 degrees off.** The nested Miller transfer function with one parasitic pole left the measured loop gain's extra phase (3 degrees at 1 MHz, 27 degrees at 10 MHz) unexplained, and the model's Z_vg at 1 MHz read 1.79 Ohm against 1.46 Ohm on the transistors (tt_1v80_27). A pole-zero doublet with the zero an octave above the pole, as a current mirror gives, fits at 8.5 MHz, which is where the stage-1 mirror sits. The fit is now 0.2 dB and 1.2 degrees rms from 100 kHz to 100 MHz, and Z_vg agrees within 0.06 dB.
 * **Noise analysis without an input source.** ngspice refuses .noise from a source with no AC value and then aborts the next analysis after a failed operating point. The closed-loop deck gives the input source ac 1 and sets its AC magnitude to zero for the impedance run.
+* **The feedforward pair changes the loop gain's numerator.** Plain nested Miller compensation has no second path into v2, so the model's loop gain now carries gm_ff: 1 + s (Cm1 gm_ff / (gm1 gm2) - Cm2 / gm3) - s^2 Cm1 Cm2 (1 + gm_ff / gm1) / (gm2 gm3), with gm_ff fitted at each corner. The fit gives 0.55 mS at tt_1v80_27 with an rms error of 0.003 dB and 0.07 degrees (``signoff sim`` of model, extracted core). tests/test_model.py checks the numerator against a nodal solve of the three stages.
+* **Two transient runs in the model bench held up its faults.** The planted faults run their row's bench at every corner on one thread, and the two THD transients were 130 s of the model bench's 165 s at each corner, so each model fault took about ten minutes. The THD agreement is now its own bench (model_thd), which runs the same block runs and fit, and the model bench takes about 30 s a corner.
 * **The model reads 0.7 to 0.8 dB below the transistors** (model bench at tt_1v80_27, ff_1v98_85 and ss_1v62_85). Its sum leaves out the common-gate device, stages 2 and 3 and the bias lines to the tails and followers, which the loop holds down, and it counts the trim switches and resistor heads as part of one thermal input resistance. We have not split the transistors' noise by source on the extracted core, whose devices are renumbered.
 
 Wideband loop

@@ -24,36 +24,43 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) gathers every figu
 The core (eo_core: the three stages, the common-gate device, the sink with its replica and degeneration) is drawn in Magic and every row is signed on its extracted layout, with the bias block and the input resistor on their schematics. `signoff run signoff/eo_core.toml` checks DRC in Magic and KLayout, LVS in netgen, and the loop of the core alone. The table gives each row on the schematic and on the extracted core side by side.
 
 <!-- results: begin -->
-Worst figure of each row at each corner, schematic / extracted core, from signoff run at commit 374faee (schematic) and signoff run at commit 374faee (extracted). The margin is that of the worst extracted figure to its limit.
+Worst figure of each row at each corner, schematic / extracted core, from signoff run at commit ee2b79f-dirty (schematic) and signoff run at commit ee2b79f (extracted). The margin is that of the worst extracted figure to its limit.
 
 | Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh | Margin |
 |---|---|---|---|---|---|---|---|---|
-| function_typical | 0.49 to 0.51 | mS | 0.4997 / 0.4997 | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | 0.00975 |
-| function | 0.49 to 0.51 | mS | 0.4997 / 0.4997 | 0.5005 / 0.5006 | 0.4998 / 0.4998 | 0.4977 / 0.4977 | 0.5007 / 0.5007 | 0.00769 |
-| noise | <= 30 | nV/rtHz | 21.81 / 21.88 | 18.56 / 18.68 | 24.69 / 24.73 | 23.79 / 23.93 | 23.7 / 23.72 | 5.27 |
-| thd | <= -60 | dB | -71.08 / -70.56 | -72.26 / -71.62 | -70.37 / -69.92 | -68.13 / -67.52 | -67.82 / -67.43 | 7.43 |
-| bandwidth | >= 50 | MHz | 819.7 / 675.8 | 901.4 / 747.7 | 775.4 / 652.6 | 713 / 609.1 | 709 / 593.3 | 543 |
-| zvg | <= 4 | Ohm | 1.393 / 1.461 | 1.252 / 1.328 | 1.465 / 1.532 | 1.997 / 2.109 | 2.049 / 2.12 | 1.88 |
-| phase_margin | >= 50 | deg | 61.94 / 56.34 | 63.39 / 58.11 | 58.33 / 52.48 | 63.76 / 58.4 | 62.87 / 57.63 | 2.48 |
-| gm_trimmed | <= 1 | % | 0.2564 / 0.2929 | 0.3405 / 0.7123 | 0.2394 / 0.3505 | 0.705 / 0.5798 | 0.3506 / 0.6489 | 0.288 |
-| supply_current | <= 1.1 | mA | 0.8782 / 0.8782 | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | 0.222 |
-| model_noise | <= 1.5 | dB | 0.7208 / 0.7405 | 0.705 / 0.7223 | 0.7469 / 0.7685 | 0.6945 / 0.7155 | 0.7017 / 0.7253 | 0.732 |
-| gm_untrimmed (stretch) | reported | % | 0.2564 / 0.2929 | 9.157 / 9.19 | 12.88 / 12.96 | 14.51 / 14.54 | 15.81 / 15.84 | none |
-| thd_10mhz (stretch) | <= -45 | dB | -46.32 / -44.84 | -47.11 / -45.57 | -45.9 / -44.4 | -43.18 / -41.81 | -42.88 / -41.71 | -3.29 |
+| function_typical | 0.49 to 0.51 | mS | 0.4997 / 0.4997 | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | 0.00972 |
+| function | 0.49 to 0.51 | mS | 0.4997 / 0.4997 | 0.5005 / 0.5005 | 0.4998 / 0.4998 | 0.4976 / 0.4976 | 0.5006 / 0.5006 | 0.00764 |
+| noise | <= 30 | nV/rtHz | 21.7 / 21.74 | 18.46 / 18.56 | 24.56 / 24.57 | 23.64 / 23.75 | 23.52 / 23.51 | 5.43 |
+| thd | <= -60 | dB | -71.68 / -71.2 | -72.9 / -72.31 | -71 / -70.58 | -68.83 / -68.28 | -68.62 / -68.29 | 8.28 |
+| bandwidth | >= 50 | MHz | 727.3 / 617.9 | 798 / 684.9 | 685 / 591 | 636.1 / 556.1 | 633.1 / 548.2 | 498 |
+| zvg | <= 4 | Ohm | 1.294 / 1.358 | 1.16 / 1.23 | 1.351 / 1.413 | 1.85 / 1.953 | 1.866 / 1.93 | 2.05 |
+| phase_margin | >= 50 | deg | 65.49 / 64.12 | 69.29 / 68.12 | 60.44 / 58.87 | 65.88 / 64.71 | 65.05 / 63.62 | 8.87 |
+| gm_trimmed | <= 1 | % | 0.2509 / 0.2558 | 0.2895 / 0.7257 | 0.2585 / 0.3129 | 0.5564 / 0.6282 | 0.3165 / 0.6527 | 0.274 |
+| supply_current | <= 1.1 | mA | 0.9509 / 0.9509 | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | 0.149 |
+| model_noise | <= 1.5 | dB | 0.7597 / 0.7605 | 0.7517 / 0.7482 | 0.7775 / 0.7821 | 0.735 / 0.7337 | 0.7403 / 0.7438 | 0.718 |
+| gm_untrimmed (stretch) | reported | % | 0.2509 / 0.2558 | 9.152 / 9.15 | 12.88 / 12.94 | 14.51 / 14.51 | 15.81 / 15.81 | none |
+| thd_10mhz (stretch) | <= -45 | dB | -51.46 / -50.91 | -52.68 / -52.01 | -50.76 / -50.29 | -48.68 / -48.05 | -48.43 / -48.02 | 3.02 |
 | gm_drift (stretch) | <= 2 | % | 3.184 / 3.184 | 3.19 / 3.19 | 3.177 / 3.177 | 3.19 / 3.19 | 3.187 / 3.187 | -1.19 |
-| gain_margin | >= 10 | dB | 15.75 / 14.62 | 17.5 / 16.4 | 14.06 / 12.94 | 15.13 / 14.22 | 14.9 / 13.96 | 2.94 |
-| step_settling | <= 30 | ns | 17.84 / 20.68 | 16.98 / 21.18 | 17.57 / 19.75 | 23.48 / 27 | 23.75 / 26.45 | 3 |
-| headroom | >= 0.15 | V | 0.2125 / 0.2125 | 0.1525 / 0.1529 | 0.1716 / 0.1695 | 0.1619 / 0.1623 | 0.1603 / 0.1598 | 0.0029 |
-| recovery | <= 1000 | ns | 23.17 / 25.37 | 11.32 / 11.57 | 94.15 / 105.6 | 11.84 / 12.19 | 11.97 / 22.53 | 894 |
-| recovery_low | <= 1000 | ns | 11.69 / 11.81 | 12.08 / 12.26 | 10.6 / 10.87 | 12.06 / 12.44 | 12.18 / 12.43 | 988 |
-| idle_current | 0.665 to 0.735 | mA | 0.7197 / 0.7153 | 0.7162 / 0.6862 | 0.7233 / 0.7202 | 0.7173 / 0.712 | 0.7168 / 0.7138 | 0.0148 |
-| model_noise_level | <= 30 | nV/rtHz | 20.07 / 20.09 | 17.11 / 17.19 | 22.66 / 22.63 | 21.96 / 22.04 | 21.86 / 21.82 | 7.37 |
-| model_zvg_agreement (stretch) | reported | dB | 0.0131 / 0.0552 | 0.049 / 0.0991 | 0.0111 / 0.0444 | 0.0234 / 0.0336 | 0.021 / 0.0309 | none |
-| model_thd_agreement (stretch) | reported | dB | 1.903 / 1.915 | 1.756 / 1.736 | 2.084 / 2.114 | 1.556 / 1.532 | 1.573 / 1.585 | none |
-| model_thd_10mhz_agreement (stretch) | reported | dB | 1.966 / 2.314 | 2.169 / 2.547 | 1.92 / 2.224 | 1.7 / 1.962 | 1.73 / 2.025 | none |
-| thd_mismatch | <= -60 | dB | not a corner of this row | not a corner of this row | not a corner of this row | -67.43 / -66.82 | not a corner of this row | 6.82 |
-| phase_margin_mismatch | >= 50 | deg | not a corner of this row | not a corner of this row | 58.46 / 52.68 | not a corner of this row | not a corner of this row | 2.68 |
-| gain_margin_mismatch | >= 10 | dB | not a corner of this row | not a corner of this row | 13.65 / 12.66 | not a corner of this row | not a corner of this row | 2.66 |
+| gain_margin | >= 10 | dB | 14.7 / 15.95 | 14.83 / 16.38 | 14.84 / 15.5 | 16.32 / 17.48 | 16.27 / 17.08 | 5.5 |
+| step_settling | <= 30 | ns | 3.525 / 5.595 | 4.275 / 3.855 | 7.035 / 7.865 | 3.995 / 8.075 | 7.125 / 8.475 | 21.5 |
+| headroom | >= 0.15 | V | 0.2125 / 0.2125 | 0.1538 / 0.1544 | 0.1713 / 0.1692 | 0.1591 / 0.1575 | 0.1603 / 0.1598 | 0.0044 |
+| recovery | <= 1000 | ns | 10.32 / 10.34 | 10.29 / 10.31 | 47.97 / 40.38 | 10.21 / 10.25 | 10.28 / 10.3 | 960 |
+| recovery_low | <= 1000 | ns | 10.53 / 10.52 | 10.7 / 10.58 | 10.33 / 10.35 | 10.44 / 10.47 | 10.52 / 10.53 | 989 |
+| idle_current | 0.665 to 0.735 | mA | 0.716 / 0.713 | 0.7129 / 0.6909 | 0.719 / 0.7177 | 0.7143 / 0.7103 | 0.7139 / 0.7121 | 0.0173 |
+| model_noise_level | <= 30 | nV/rtHz | 19.88 / 19.92 | 16.93 / 17.03 | 22.46 / 22.45 | 21.72 / 21.83 | 21.6 / 21.58 | 7.55 |
+| model_zvg_agreement (stretch) | reported | dB | 0.0075 / 0.0047 | 0.0061 / 0.0026 | 0.0108 / 0.0097 | 0.0102 / 0.0067 | 0.0109 / 0.0086 | none |
+| model_thd_agreement (stretch) | reported | dB | 2.079 / 2.144 | 1.981 / 2.025 | 2.269 / 2.341 | 1.693 / 1.742 | 1.729 / 1.807 | none |
+| model_thd_10mhz_agreement (stretch) | reported | dB | 2.394 / 2.48 | 2.348 / 2.408 | 2.498 / 2.588 | 2.068 / 2.138 | 2.088 / 2.191 | none |
+| thd_mismatch | <= -60 | dB | not a corner of this row | not a corner of this row | not a corner of this row | -67.88 / -67.4 | not a corner of this row | 7.4 |
+| phase_margin_mismatch | >= 50 | deg | not a corner of this row | not a corner of this row | 59.1 / 57.48 | not a corner of this row | not a corner of this row | 7.48 |
+| gain_margin_mismatch | >= 10 | dB | not a corner of this row | not a corner of this row | 14.31 / 14.66 | not a corner of this row | not a corner of this row | 4.66 |
+| swing_headroom | >= 0.15 | V | 0.2592 / 0.2592 | 0.1724 / 0.1706 | 0.2477 / 0.2475 | 0.1592 / 0.1576 | 0.2301 / 0.2316 | 0.0076 |
+| stage3_split (stretch) | <= 5 | % | not a corner of this row | 22.8 / 23.11 | not a corner of this row | not a corner of this row | 4.236 / 4.405 | -18.1 |
+| pd_supply_current | <= 10000 | nA | 16.69 / 17.52 | 0.04845 / 0.5665 | 3810 / 3967 | 62.32 / 60.46 | 3237 / 3370 | 6.03e+03 |
+| pd_supply_current_typical | <= 1000 | nA | 16.69 / 17.52 | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | 982 |
+| pd_leakage | <= 1000 | nA | 0.5459 / 0.8429 | 0.01904 / 0.3161 | 19.18 / 19.98 | 6.652 / 6.787 | 19.2 / 20 | 980 |
+| wake_up | <= 10 | us | 4.57 / 4.62 | 5.563 / 5.586 | 4.2 / 4.191 | 5.231 / 5.255 | 5.142 / 5.178 | 4.41 |
+| power_down | <= 1 | us | 0.008169 / 0.008745 | 0.009235 / 0.01001 | 0.007419 / 0.008163 | 0.01097 / 0.01138 | 0.008977 / 0.009483 | 0.989 |
 <!-- results: end -->
 
 The table is written by `make results` (tools/results_table.py) from the two runs' `spec/values.csv`. Rows below the stretch rows are the project's own: gain margin, step settling, headroom, recovery, the idle current, and three rows that repeat thd, phase_margin and gain_margin with 30 mismatch samples at the corner where each is worst.
@@ -100,15 +107,26 @@ The planted fault model_reads_low (the stage-1 term left out of the model's sum)
 
 ![eo_core layout](doc/eo_core_layout.png)
 
-layout/eo_core.tcl draws the core in one Magic script from the kit's device generators, and `make layout` runs it. The four blocks stand in a row with their tops aligned, and every net between them runs on its own metal4 track above the row, with a metal3 stub from each pin. Every port of eo_core is labelled on its track in the top cell, and vg and vgs are separate pins.
+layout/eo_core.tcl draws the core in one Magic script (663 lines) from the kit's device generators, and `make layout` runs it. A handful of procedures draw a device once and read its shape, place a row of fingers from a pattern such as `D A16 B14 D` on one diffusion with its tap strip, tracks and gate lines, stack vias, draw the guard ring, and run tracks and pins. Each block is then a short list of rows and straps.
 
 | Block | Arrangement |
 |---|---|
-| eo_stage1, eo_stage2 | PMOS pair on one diffusion as A B B A with a dummy at each end, tail beside it in the same n-well ring; NMOS mirror as dummy A B B A dummy in a p+ ring. Cm2 and Cm1 stand beside stage 2 |
-| eo_stage3 | mirror load, input pair, followers and follower sources each as dummy A B B A dummy, followers and sources in one n-well ring, tail in six rows of 20 fingers |
-| eo_output | sink and replica in two rows of dummy, 35 sink, 1 replica, 35 sink, dummy fingers, with the replica fingers facing each other at the array's centre; the replica's two source units in the middle of the 35 degeneration units, in one resistor row with dummies at its ends; common-gate device of 60 fingers in its own p+ ring |
+| eo_stage1 | PMOS pair folded into two rows, `D A16 B14 D` and `D B16 A14 D`, around the NMOS mirror `D B A A B D`, with the tail `E T6 E` beside the mirror in the pair's n-well; the inputs enter at the left end, next to vg |
+| eo_stage2 | both tails on one diffusion (`E T6 U6 T6 E`), the feedforward pair (`D F2 G2 F2 G4 F2 D`) beside the input pair (`D A4 B8 A8 B8 A4 D`) so that their drain tracks run on from one to the other, and the mirror above; the stage-3 followers stand beside the mirror |
+| eo_stage3 | six tail rows of 20 fingers, the input pair in two crossed rows, the mirror load, the power-down switches of f2 and f2r, and the follower sources, with the v3 tracks next to the common-gate strap |
+| eo_output | the 41-unit res_high_po array (degeneration, with the replica and shift units at its centre and a dummy at each end), four sink rows of `D K36 D` (one of them `D K16 D`, the replica island, `D K16 D`), and the 60-finger common-gate device with its power-down switch |
+| Cm1, Cm2 | above stage 3, v3 on their bottom plates from the gate strap |
 
-In the sign-off run at commit f3c7acc, `signoff run signoff/eo_core.toml` found no DRC error in Magic or KLayout, matched LVS, gave an area of 55,571 um2, and held the core's own loop (core_loop) at 53.0 degrees or more over the five corners. The planted faults are all caught (sign-off run at commit 374faee): the sink-gate filter capacitor left out fails noise and, in the model, model_noise_level, Cm2 tied to V1 fails zvg, the model without its stage-1 term fails model_noise, and two swapped port labels fail LVS.
+The replica's two fingers sit between five dummies on each side on a diffusion of their own, at the centre of the replica row, so that their length of diffusion matches the sink's inner fingers. Extraction carries no sa or sb, so a block bench shows it (bench/blocks/eo_output_lod_tb.sp, in `make blocks` and tests/test_lod.py): at the typical corner the sink draws 0.699 mA with the length-of-diffusion parameters and 0.697 mA without, and 0.752 mA with the replica on isolated one-finger diffusions as first drawn.
+
+| Figure | First drawn core (sign-off run at commit f3c7acc) | Redrawn core (RUN_CORE) |
+|---|---|---|
+| area | 55,571 um2 | 20,809 um2 |
+| script | 1,694 lines | 663 lines |
+| core_loop phase margin at ff_1v98_85, 1.5 V, schematic / extracted | 58.7 / 53.0 degrees | 62.3 / 60.6 degrees |
+| vgs pin to vg pin | 390 um | 4.1 um |
+
+In RUN_CORE, `signoff run signoff/eo_core.toml` found no DRC error in Magic or KLayout, matched LVS, and held core_loop at RUN_CORE_PM degrees or more over the five corners. The planted faults are all caught in the same runs: the sink-gate filter capacitor left out fails noise and, in the model, model_noise_level, Cm2 tied to v1 fails zvg, the model without its stage-1 term fails model_noise, the wake-up bypass removed fails wake_up, and the nb and pbf pins swapped fail LVS.
 
 ## Pins
 
