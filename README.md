@@ -24,7 +24,7 @@ The datasheet (doc/datasheet.md, written by `make datasheet`) gathers every figu
 The core (eo_core: the three stages, the common-gate device, the sink with its replica and degeneration) is drawn in Magic and every row is signed on its extracted layout, with the bias block and the input resistor on their schematics. `signoff run signoff/eo_core.toml` checks DRC in Magic and KLayout, LVS in netgen, and the loop of the core alone. The table gives each row on the schematic and on the extracted core side by side.
 
 <!-- results: begin -->
-Worst figure of each row at each corner, schematic / extracted core, from signoff run at commit ee2b79f-dirty (schematic) and signoff run at commit ee2b79f (extracted). The margin is that of the worst extracted figure to its limit.
+Worst figure of each row at each corner, schematic / extracted core, from signoff run at commit a065a27 (schematic) and signoff run at commit ee2b79f (extracted). The margin is that of the worst extracted figure to its limit.
 
 | Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh | Margin |
 |---|---|---|---|---|---|---|---|---|
