@@ -85,6 +85,8 @@ THD at 10 MHz is HD2 from the second harmonic of vg, and the loop gain at 20 MHz
 * **Attempt 2, feedforward pair into v2.** A PMOS pair at 30 uA sensing vgs against vref, with its drains on v2 and v2r (multipath nested Miller), and stage 2 left at 20 uA and 1.5 pF, raised the phase margin to 66.9 degrees (71.0 and 70.1 at ss_1v62_85 and ff_1v62_85_rhigh) but THD at 10 MHz only to -44.7 / -44.4 dB. The feedforward adds a left-half-plane zero near the crossing and gives back phase, while the loop gain at 20 MHz is still set by stage 2.
 * **Attempt 3, both.** Stage 2 at 60 uA, Cm2 at 1.0 pF and the feedforward pair at 30 uA give -48.7 / -48.4 dB, 60.5 degrees at ff_1v98_85 (65.9 and 65.1 at ss_1v62_85 and ff_1v62_85_rhigh) and a gain margin of 14.5 dB at worst (tt_1v80_27). A feedforward pair at L = 0.35 um gave the same THD with 61.7 degrees, but at ff_1v62_85_rhigh its gates at vref sat only 0.22 V below its source, so its VSD - VSDAT was 0.130 V. At L = 0.5 um it is back above the stage-1 input devices, and the headroom row reads 0.160 V there. This is the design. THD at 1 MHz moved from -68.1 to -68.8 dB at ss_1v62_85, and the step settles in 4 ns instead of 23 ns, because the stage-2 pole that set its slow tail is now four times faster. The VDD current at tt_1v80_27 rose from 0.878 to 0.951 mA.
 
+On the extracted core (sign-off run at commit ee2b79f) the design reads -48.0 / -48.0 dB at 10 MHz, -50.3 to -52.0 dB at the other three corners, a phase margin of 58.9 degrees at ff_1v98_85 (57.5 with 30 mismatch samples) and a gain margin of 15.5 dB at worst. THD at 1 MHz is -68.3 dB at worst against -67.4 dB before (sign-off run at commit 374faee), and the VDD current at tt_1v80_27 is 0.951 mA against the 1.0 mA allowed. The stretch row thd_10mhz is met at every corner with 3 dB to spare.
+
 Power-down
 ----------
 

@@ -122,3 +122,65 @@ The plan was reviewed before any circuit work by reading the specification and t
      - breaks the fault check
      - The model's sink-gate term is the noise at the sink gate, fitted as a low-pass with its own corner from the bias block run, times the sink's degenerated transconductance from the sink-finger run. The project row model_noise_level holds the model's own noise prediction to 30 nV/rtHz.
      - Planted fault filter_cap_open_model must fail model_noise_level, beside filter_cap_open on the transistors' noise row.
+
+The drawn core and the plan beyond the specification were read a second time: the layout script, the extracted netlist and the operating points at the worst corners, with single benches on copies. That reading gave D1 to D7 and P1 to P3. Their figures come from the sign-off runs at commit ee2b79f (extracted core) and a065a27 (schematic), unless a line names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The two replica fingers were isolated one-finger diffusions at the centre of the sink rows. With the kit's length-of-diffusion parameters on, the sink drew 9.5% more than without, outside 0.665 to 0.735 mA. Extraction carries no sa or sb, so sign-off cannot see it.
+     - breaks idle_current on silicon
+     - The replica sits between five dummies on each side on one diffusion at the centre of its row, so that its fingers see the sa and sb of the sink's inner fingers. A shared diffusion with the sink would join the sink's source to the replica's. Every other row is one diffusion with a dummy at each end.
+     - bench/blocks/eo_output_lod_tb.sp in ``make blocks``, with sa and sb from the drawn rows: 0.699 mA with the parameters, 0.697 mA without, 0.752 mA with isolated replica fingers (typical corner). tests/test_lod.py runs it and holds the first two within 0.665 to 0.735 mA.
+   * - D2
+     - Extraction cost 5.7 degrees at ff_1v98_85 (core_loop at 1.5 V, 58.7 to 53.0), nearly all on v1r inside the 99 um single-row stage-1 pair.
+     - margin risk
+     - Stage 1 folded into two rows around its mirror, with crossed halves so that each drain track covers half a row, and a compact floorplan.
+     - core_loop at ff_1v98_85 and 1.5 V: 62.3 degrees on the schematic, 60.6 extracted (``signoff sim`` of core_loop with and without ``--schematic``). The phase_margin row at ff_1v98_85: 60.44 schematic, 58.87 extracted.
+   * - D3
+     - The core was 55,571 um2 under a long routing channel, and the vgs pin stood 390 um from vg.
+     - margin risk, area
+     - Stages 1 and 2 stacked above eo_output, stage 3 beside them with v3 next to the common-gate strap, the stage-1 inputs at the end next to the vg strap.
+     - core_area row in signoff/eo_core.toml: 20,809 um2. The vgs pin stands 4.1 um from the vg pin (labels of build/layout/eo_core.mag).
+   * - D4
+     - The layout script was 1,700 lines in three dialects of procedures.
+     - hard to change
+     - One set of procedures: device shape read once, row from a pattern on one diffusion, via stack, tap ring, pin, track. The script is 663 lines, each block a list of rows and straps.
+     - Reading layout/eo_core.tcl. DRC and LVS in ``signoff run signoff/eo_core.toml``, and the two layout faults remade against the script (swapped_labels fails LVS, cm2_on_v1 fails zvg).
+   * - D5
+     - The headroom row read devices that do not move with the signal, at 1.0 V input only.
+     - row measures the wrong device
+     - Headroom at 0.5, 1.0 and 1.5 V input, and a swing bench that finds the common-gate device and the stage-3 output PMOS by their connections and reads VDS - VDSAT over a 1 Vpp, 10 MHz sine.
+     - headroom row at three inputs (0.154 V at ss_1v62_m40) and swing_headroom (0.158 V at ss_1v62_85), both extracted.
+   * - D6
+     - The stage-3 mirror copies its diode at 0.83 V of VSD into 0.38 V at ss_1v62_m40, so the pair splits 266 / 334 uA.
+     - margin risk
+     - Five attempts (two with a PMOS between the diode's drain and gate, three longer or wider mirrors) each broke the 0.15 V floor or loaded d3 (design notes). The mirror stays.
+     - split bench, stretch row stage3_split: 23.1% at ss_1v62_m40 and 4.4% at ff_1v62_85_rhigh, extracted. Listed in signoff/pending. gain_margin at every corner holds 15.5 dB at worst.
+   * - D7
+     - THD at 10 MHz is HD2 from vg's second harmonic, with the loop gain 3.4 dB at 20 MHz. Stage 2 at 20 uA into 1.5 pF was the bottleneck. thd_10mhz read -41.7 dB at worst extracted.
+     - misses the stretch row
+     - Three recorded attempts (design notes): stage-2 current with Cm2 re-split, a feedforward pair into v2, and both. Stage 2 at 60 uA, Cm2 at 1.0 pF and the feedforward pair at 30 uA.
+     - thd_10mhz on the extracted core at five corners: -48.0 dB at worst (ss_1v62_85 and ff_1v62_85_rhigh), met. phase_margin 58.9 degrees, gain_margin 15.5 dB, thd -68.3 dB, supply_current 0.951 mA.
+   * - P1
+     - With the replica copies in eo_bias left conducting in power-down, VDD still carries about 40 uA.
+     - breaks the mode
+     - The three copies share one gate line, which a pass switch from nrep opens and a long NMOS pulls to vss in power-down. The stage-3 follower outputs are also held at vss, because a floating f2r opened the pair and the mirror copied it into v3 (design notes).
+     - pd_supply_current at five corners (3.97 uA at worst, ff_1v98_85) and pd_supply_current_typical (17.5 nA at tt_1v80_27), with IBIAS on. pd_leakage 20 nA at worst.
+   * - P2
+     - Holding the filter's charge through power-down leaves the sink gate 8 to 28 mV off, 50 to 90 us from 1%.
+     - breaks the 10 us wake-up
+     - The filter resistor is bypassed from nrep to nsink for 7.4 to 9.2 us after pd falls, timed by an RC delay and two inverters inside eo_bias.
+     - wake_up at five corners (5.59 us at worst, ss_1v62_m40). The planted fault wake_bypass_removed fails wake_up.
+   * - P3
+     - A feedforward current into v3 is absorbed by stage 3's own loop through Cm2 and would need 9 to 12 mS.
+     - wrong fix
+     - The feedforward pair drives v2 and v2r (about 0.55 mS fitted at tt_1v80_27). THD at 1 MHz stays set by gm1 / Cm1.
+     - Recorded attempt figures in the design notes, and the model's gm_ff fitted at every corner by the model bench.

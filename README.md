@@ -1,6 +1,6 @@
 # elastic-ohm
 
-elastic-ohm is a trimmed 0.5 mS voltage-to-current converter hard macro on SKY130 for a receiver baseband. It drives the current-summing input of a continuous-time delta-sigma ADC (100 Ohm to 0.9 V in parallel with 0.5 pF). A segmented res_high_po resistor carries the input into a virtual ground, which a nested-Miller three-stage amplifier holds at VREF through a common-gate NMOS. A degenerated sink draws 0.7 mA from the virtual ground, so the output carries 0.7 mA minus (VIN - VREF) / R, and a 5-bit trim sets R to 2 kOhm after production test.
+elastic-ohm is a trimmed 0.5 mS voltage-to-current converter hard macro on SKY130 for a receiver baseband. It drives the current-summing input of a continuous-time delta-sigma ADC (100 Ohm to 0.9 V in parallel with 0.5 pF). A segmented res_high_po resistor carries the input into a virtual ground, which a nested-Miller three-stage amplifier holds at VREF through a common-gate NMOS. A degenerated sink draws 0.7 mA from the virtual ground, so the output carries 0.7 mA minus (VIN - VREF) / R, and a 5-bit trim sets R to 2 kOhm after production test. A pd pin switches the macro off.
 
 ```
             trim[4:0]
@@ -63,24 +63,24 @@ Worst figure of each row at each corner, schematic / extracted core, from signof
 | power_down | <= 1 | us | 0.008169 / 0.008745 | 0.009235 / 0.01001 | 0.007419 / 0.008163 | 0.01097 / 0.01138 | 0.008977 / 0.009483 | 0.989 |
 <!-- results: end -->
 
-The table is written by `make results` (tools/results_table.py) from the two runs' `spec/values.csv`. Rows below the stretch rows are the project's own: gain margin, step settling, headroom, recovery, the idle current, and three rows that repeat thd, phase_margin and gain_margin with 30 mismatch samples at the corner where each is worst.
+The table is written by `make results` (tools/results_table.py) from the two runs' `spec/values.csv`. Rows below the stretch rows are the project's own: gain margin, step settling, headroom at three inputs, recovery, the idle current, the model's own noise figure and agreement rows, three rows that repeat thd, phase_margin and gain_margin with 30 mismatch samples at the corner where each is worst, the headroom at the bottom of a 10 MHz swing, the stage-3 pair split, and the power-down rows.
 
 Spread over 30 mismatch samples on the extracted core, in the same run:
 
 | Row | Corner | Lowest | Highest | Sigma |
 |---|---|---|---|---|
-| idle_current (mA) | tt_1v80_27 | 0.689 | 0.715 | 0.0062 |
-| idle_current (mA) | ss_1v62_m40 | 0.686 | 0.711 | 0.0059 |
-| idle_current (mA) | ff_1v98_85 | 0.692 | 0.720 | 0.0067 |
-| idle_current (mA) | ss_1v62_85 | 0.690 | 0.712 | 0.0054 |
-| idle_current (mA) | ff_1v62_85_rhigh | 0.692 | 0.714 | 0.0053 |
-| thd_mismatch (dB) | ss_1v62_85 | -68.0 | -66.8 | 0.35 |
-| phase_margin_mismatch (deg) | ff_1v98_85 | 52.7 | 53.4 | 0.20 |
-| gain_margin_mismatch (dB) | ff_1v98_85 | 12.7 | 13.5 | 0.22 |
+| idle_current (mA) | tt_1v80_27 | 0.694 | 0.713 | 0.0050 |
+| idle_current (mA) | ss_1v62_m40 | 0.691 | 0.709 | 0.0047 |
+| idle_current (mA) | ff_1v98_85 | 0.697 | 0.718 | 0.0054 |
+| idle_current (mA) | ss_1v62_85 | 0.694 | 0.710 | 0.0043 |
+| idle_current (mA) | ff_1v62_85_rhigh | 0.696 | 0.712 | 0.0042 |
+| thd_mismatch (dB) | ss_1v62_85 | -69.0 | -67.4 | 0.41 |
+| phase_margin_mismatch (deg) | ff_1v98_85 | 57.5 | 60.4 | 0.83 |
+| gain_margin_mismatch (dB) | ff_1v98_85 | 14.7 | 16.2 | 0.35 |
 
-The idle bench also prints the output current's sensitivity to VDD, referred to the input over 0.5 mS. Over every corner and sample of the same run it is -36.8 to -37.3 dB at DC, which is the bench's bias source (10 MOhm to VDD, 7 uA/V at the output), and -53.1 to -54.6 dB at 1 MHz. doc/design_notes.rst gives the figure without that source.
+The idle bench also prints the output current's sensitivity to VDD, referred to the input over 0.5 mS. Over every corner and sample of the same run it is -36.8 to -37.2 dB at DC, which is the bench's bias source (10 MOhm to VDD, 7 uA/V at the output), and -52.2 to -53.8 dB at 1 MHz. doc/design_notes.rst gives the figure without that source.
 
-The thinnest margins on the extracted core are the headroom (0.153 V at ss_1v62_m40, on a stage-3 follower source), the phase margin (52.5 degrees at ff_1v98_85, 52.7 with mismatch) and the step settling (27.0 ns at ss_1v62_85 with a 1.5 V input).
+The thinnest margins on the extracted core are the headroom (0.154 V at ss_1v62_m40, on a stage-3 follower source), the headroom at the bottom of a 10 MHz, 1 Vpp swing (0.158 V at ss_1v62_85, on the stage-3 output PMOS) and the trimmed transconductance (0.73% against 1% at ss_1v62_m40). The stretch row stage3_split is missed (23.1% at ss_1v62_m40 against 5%) and stands in signoff/pending with gm_drift.
 
 `make crossings` runs the op, zvg and loop benches at 36 crossings of process, temperature, supply and passives, on the schematic (about a minute on 8 cores; not part of CI). Its last run, at commit f3c7acc, is in doc/crossings.rst: every crossing meets the headroom, zvg and margin rows (0.152 V, 2.05 Ohm, 57.0 degrees and 14.0 dB at worst), and the trim codes run from 1 to 30.
 
@@ -88,16 +88,16 @@ The thinnest margins on the extracted core are the headroom (0.153 V at ss_1v62_
 
 elastic_ohm/model.py holds the model as its equations. The loop gain is the nested Miller transfer function of the three stages, with the drawn Miller capacitors, a parasitic pole and the stage-1 mirror's pole-zero doublet, times the gain of the common-gate device as a follower. Z_vg is the impedance at vg with the loop open over 1 + T. THD is the V_GS of the common-gate device against its current, taken from a slow input ramp, reaching vg through the follower and held down by 1 + T at each harmonic, together with the resistor's own curve and the sink's output conductance. The noise is the sum of the input resistor, the sink channel and its degeneration, the sink gate (the bias block's noise through its filter) and the amplifier's input noise (stage-1 pair and loads, thermal and flicker). The trim yield comes from the unit-resistor mismatch of the kit's res_high_po model card, the corner's unit resistance, the switch loss and the 6.25 uS step of the code.
 
-The model bench (bench/model.py, `make model CORNER=...`) fits the parameters at each corner from block runs that simulate $SIGNOFF_NETLIST, so it sees the extracted core, and compares the model with the transistors. Figures from signoff run at commit 374faee (extracted core):
+The model bench (bench/model.py, `make model CORNER=...`) fits the parameters at each corner from block runs that simulate $SIGNOFF_NETLIST, so it sees the extracted core, and compares the model's noise and Z_vg with the transistors. The model_thd bench runs the same fit and compares THD at 1 and 10 MHz, so that the noise rows and their planted faults run without the two long transients. A feedforward term gm_ff in the loop gain's numerator follows the stage-2 feedforward pair. Figures from signoff run at commit ee2b79f (extracted core):
 
 | Figure | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh |
 |---|---|---|---|---|---|
-| input noise at 1 MHz, model (nV/rtHz) | 20.09 | 17.19 | 22.63 | 22.04 | 21.82 |
-| input noise at 1 MHz, transistors (nV/rtHz) | 21.88 | 18.68 | 24.73 | 23.93 | 23.72 |
-| model_noise, difference (dB, limit 1.5) | 0.74 | 0.72 | 0.77 | 0.72 | 0.73 |
-| Z_vg at 1 MHz, difference (dB) | 0.06 | 0.10 | 0.04 | 0.03 | 0.03 |
-| THD at 1 MHz, difference (dB) | 1.92 | 1.74 | 2.11 | 1.53 | 1.59 |
-| THD at 10 MHz, difference (dB) | 2.31 | 2.55 | 2.22 | 1.96 | 2.03 |
+| input noise at 1 MHz, model (nV/rtHz) | 19.92 | 17.03 | 22.45 | 21.83 | 21.58 |
+| input noise at 1 MHz, transistors (nV/rtHz) | 21.74 | 18.56 | 24.57 | 23.75 | 23.51 |
+| model_noise, difference (dB, limit 1.5) | 0.76 | 0.75 | 0.78 | 0.73 | 0.74 |
+| Z_vg at 1 MHz, difference (dB) | 0.005 | 0.003 | 0.010 | 0.007 | 0.009 |
+| THD at 1 MHz, difference (dB) | 2.14 | 2.03 | 2.34 | 1.74 | 1.81 |
+| THD at 10 MHz, difference (dB) | 2.48 | 2.41 | 2.59 | 2.14 | 2.19 |
 
 The planted fault model_reads_low (the stage-1 term left out of the model's sum) fails model_noise, and filter_cap_open_model (the sink-gate filter capacitor left unconnected) fails model_noise_level, the project row that holds the model's own noise prediction to 30 nV/rtHz, in the same sign-off run.
 
@@ -119,14 +119,16 @@ layout/eo_core.tcl draws the core in one Magic script (663 lines) from the kit's
 
 The replica's two fingers sit between five dummies on each side on a diffusion of their own, at the centre of the replica row, so that their length of diffusion matches the sink's inner fingers. Extraction carries no sa or sb, so a block bench shows it (bench/blocks/eo_output_lod_tb.sp, in `make blocks` and tests/test_lod.py): at the typical corner the sink draws 0.699 mA with the length-of-diffusion parameters and 0.697 mA without, and 0.752 mA with the replica on isolated one-finger diffusions as first drawn.
 
-| Figure | First drawn core (sign-off run at commit f3c7acc) | Redrawn core (RUN_CORE) |
+| Figure | First drawn core (sign-off run at commit f3c7acc) | Redrawn core (sign-off run at commit ee2b79f) |
 |---|---|---|
 | area | 55,571 um2 | 20,809 um2 |
 | script | 1,694 lines | 663 lines |
 | core_loop phase margin at ff_1v98_85, 1.5 V, schematic / extracted | 58.7 / 53.0 degrees | 62.3 / 60.6 degrees |
 | vgs pin to vg pin | 390 um | 4.1 um |
 
-In RUN_CORE, `signoff run signoff/eo_core.toml` found no DRC error in Magic or KLayout, matched LVS, and held core_loop at RUN_CORE_PM degrees or more over the five corners. The planted faults are all caught in the same runs: the sink-gate filter capacitor left out fails noise and, in the model, model_noise_level, Cm2 tied to v1 fails zvg, the model without its stage-1 term fails model_noise, the wake-up bypass removed fails wake_up, and the nb and pbf pins swapped fail LVS.
+The schematic phase margins of core_loop come from `signoff sim` of core_loop with `--schematic` at ff_1v98_85, and the pin distance from the labels of the drawn cell.
+
+In the sign-off run at commit ee2b79f, `signoff run signoff/eo_core.toml` found no DRC error in Magic or KLayout, matched LVS, and held core_loop at 60.0 degrees or more over the five corners. The planted faults are all caught in the same runs: the sink-gate filter capacitor left out fails noise and, in the model, model_noise_level, Cm2 tied to v1 fails zvg, the model without its stage-1 term fails model_noise, the wake-up bypass removed fails wake_up, and the nb and pbf pins swapped fail LVS.
 
 ## Pins
 
@@ -140,6 +142,20 @@ In RUN_CORE, `signoff run signoff/eo_core.toml` found no DRC error in Magic or K
 | out | output | 0.83 to 0.88 V | output current, 0.2 to 0.7 mA into the pin |
 | trim0 to trim4 | input | 0 or vdd | static trim code, trim4 is the MSB |
 | pd | input | 0 or vdd | power-down, active high |
+
+## Power-down
+
+With pd high every tail, follower source, bias copy and the sink are off, the common-gate gate is held at vss, and IBIAS still flows into its pin. In eo_bias the three replica copies share one gate line, which a pass switch from nrep drives in normal mode and a long NMOS pulls to vss in power-down, so that no switch carries a copy's current. When pd falls, the sink-gate filter resistor is bypassed from nrep for 7.4 to 9.2 us, timed by an RC delay and two inverters inside eo_bias, so the 25 pF filter charges in a few microseconds rather than through its 1.2 MOhm.
+
+| Row | Limit | Worst, extracted core | Corner |
+|---|---|---|---|
+| pd_supply_current, VDD current in power-down with IBIAS on | 10 uA | 3.97 uA | ff_1v98_85 |
+| pd_supply_current_typical | 1 uA | 17.5 nA | tt_1v80_27 |
+| pd_leakage, into out at 0.9 V and out of vin, vin at 0.5, 1.0 and 1.5 V | 1 uA | 20.0 nA | ff_1v62_85_rhigh |
+| wake_up, pd falling to I_OUT within 1% of its settled value, vin at 1.0 V | 10 us | 5.59 us | ss_1v62_m40 |
+| power_down, pd rising to I_OUT under 1 uA | 1 us | 0.011 us | ss_1v62_85 |
+
+The figures are from signoff run at commit ee2b79f, and the results table above gives every corner. The datasheet plots the wake-up at every corner. A power-down much shorter than about 10 us leaves the delay capacitor partly charged and gives a shorter bypass; that case was not simulated.
 
 ## Trim
 
@@ -189,13 +205,13 @@ make sim CORNER=tt_1v80_27    # every bench at one corner, every block on its sc
 make check                    # pytest, signoff run on each configuration, the pending list
 ```
 
-The working day has five targets. Times are wall-clock on 8 cores, from runs at commit 8732a00 and later with no circuit change.
+The working day has five targets. Times are wall-clock on 8 cores, from runs at commits ee2b79f to 4780201, which have the same circuit and layout.
 
 | Target | Needs | What it does | Time |
 |---|---|---|---|
 | `make sim CORNER=...` | nothing built | every bench at the corner on the schematic, JOBS at a time (default: the core count) with one ngspice thread each, every row with its mismatch samples, then one line a row and a count of rows met | about 30 s at tt_1v80_27 |
 | `make pex CORNER=...` | `make layout` (run by the target) | the same on the extracted core | not timed since the model bench was added (about four minutes before) |
-| `make model CORNER=...` | `make layout` | the model bench at the corner: fitted parameters and the agreement of noise, Z_vg and THD with the transistors | about 65 s |
+| `make model CORNER=...` | `make layout` | the model and model_thd benches at the corner: fitted parameters and the agreement of noise, Z_vg and THD with the transistors | about 90 s |
 | `make sweep` | `make layout` | THD from 100 kHz to 20 MHz at every corner and trim yield over 300 samples at two corners, transistors against the model, written to doc/sweep.json | 16 minutes alone, 42 minutes beside a sign-off run |
 | `make datasheet` | the last `make check` (or `make signoff`), `make results` and `make sweep` | doc/datasheet.md and doc/plots/ from those runs | seconds |
 
@@ -204,8 +220,8 @@ Other targets:
 | Target | What it does | Time on 8 cores |
 |---|---|---|
 | `make layout` | draws eo_core from layout/eo_core.tcl into build/layout (Magic, GDS too) | seconds |
-| `make blocks` | the short testbench of each block at the typical corner | seconds |
-| `make results` | every row with eo_core on its schematic, then the table above from that run and the last sign-off run | about a minute |
+| `make blocks` | the short testbench of each block at the typical corner, and eo_output with the drawn length of diffusion | seconds |
+| `make results` | every row with eo_core on its schematic, then the table above from that run and the last sign-off run | about two minutes |
 | `make crossings` | the op, zvg and loop benches at 36 corner crossings, written to doc/crossings.rst | about a minute |
 | `make layout-png` | renders doc/eo_core_layout.png from the GDS | seconds |
 
