@@ -50,7 +50,7 @@ model: $(VENV)/ready layout
 	grep '^row ' build/model/$(CORNER).log; exit $$status
 
 # SWEEP AND DATASHEET
-# sweep takes about 15 minutes on 8 cores and rewrites doc/sweep.json;
+# sweep takes about 22 minutes on 8 cores and rewrites doc/sweep.json;
 # datasheet rewrites doc/datasheet.md and doc/plots/ from the last runs.
 sweep: $(VENV)/ready layout
 	$(PYTHON) tools/sweep.py "make sweep at commit $$(git describe --always --dirty)"

@@ -466,11 +466,11 @@ def spectra(lines, sweep):
 def power_down(lines, label):
     heading(lines, "Power-down")
     lines += [
-        "With pd high every tail, follower source and bias copy is off, the sink gate and the common-gate "
-        "gate are held at vss, and the output and input pins are open. IBIAS may stay on, because it comes "
-        "from a bias generator that other blocks share. It then flows through the sink's replica, which keeps "
-        "the sink-gate filter charged up to the replica's level. When pd falls, the filter resistor is bypassed "
-        "for several microseconds, timed from pd inside eo_bias by an RC delay, so the 25 pF filter capacitor "
+        "With pd high every tail, follower source and bias copy is off, the common-gate "
+        "gate is held at vss, and the output and input pins are open. IBIAS may stay on, because it comes "
+        "from a bias generator that other blocks share. It then flows through the sink's replica to vss, while the "
+        "sink gate and its 25 pF filter are held at vss. When pd falls, the filter resistor is bypassed from the "
+        "replica for 7.4 to 9.2 us, timed from pd inside eo_bias by an RC delay and two inverters, so the filter capacitor "
         "recharges within the wake-up time. The rows pd_supply_current, pd_leakage, wake_up and power_down above hold the mode.",
         "",
         f"![Output current after pd falls, {label}](plots/wake_up.png)",

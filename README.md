@@ -101,7 +101,7 @@ The model bench (bench/model.py, `make model CORNER=...`) fits the parameters at
 
 The planted fault model_reads_low (the stage-1 term left out of the model's sum) fails model_noise, and filter_cap_open_model (the sink-gate filter capacitor left unconnected) fails model_noise_level, the project row that holds the model's own noise prediction to 30 nV/rtHz, in the same sign-off run.
 
-`make sweep` compares THD from 100 kHz to 20 MHz and the trim yield over 300 mismatch samples. The datasheet gives its last run (make sweep at commit 374faee) in full. The model reads 1.5 to 2.5 dB better THD than the transistors at every corner and frequency. The trim yield at 1% is 100% on the transistors and in the model at tt_1v80_27 and at ff_1v62_85_rhigh, the corner that the model finds worst.
+`make sweep` compares THD from 100 kHz to 20 MHz and the trim yield over 300 mismatch samples. The datasheet gives its last run (make sweep at commit 4780201) in full. The model reads 1.7 to 3.3 dB better THD than the transistors at every corner and frequency, the most at 20 MHz. The trim yield at 1% is 100% of 300 samples on the transistors and in the model at tt_1v80_27 and at ff_1v62_85_rhigh, the corner that the model finds worst (0.72% at worst on the transistors).
 
 ## Layout
 
@@ -212,7 +212,7 @@ The working day has five targets. Times are wall-clock on 8 cores, from runs at 
 | `make sim CORNER=...` | nothing built | every bench at the corner on the schematic, JOBS at a time (default: the core count) with one ngspice thread each, every row with its mismatch samples, then one line a row and a count of rows met | about 30 s at tt_1v80_27 |
 | `make pex CORNER=...` | `make layout` (run by the target) | the same on the extracted core | not timed since the model bench was added (about four minutes before) |
 | `make model CORNER=...` | `make layout` | the model and model_thd benches at the corner: fitted parameters and the agreement of noise, Z_vg and THD with the transistors | about 90 s |
-| `make sweep` | `make layout` | THD from 100 kHz to 20 MHz at every corner and trim yield over 300 samples at two corners, transistors against the model, written to doc/sweep.json | 16 minutes alone, 42 minutes beside a sign-off run |
+| `make sweep` | `make layout` | THD from 100 kHz to 20 MHz at every corner and trim yield over 300 samples at two corners, transistors against the model, written to doc/sweep.json | 22 minutes alone |
 | `make datasheet` | the last `make check` (or `make signoff`), `make results` and `make sweep` | doc/datasheet.md and doc/plots/ from those runs | seconds |
 
 Other targets:

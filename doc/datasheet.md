@@ -23,6 +23,7 @@ with R = 2 kOhm, or 0.5 mS, after trim. The 5-bit trim code on trim4 to trim0 is
 | ibias | input | 10 uA into the pin | bias reference |
 | out | output | 0.83 to 0.88 V | output current, 0.2 to 0.7 mA into the pin |
 | trim0 to trim4 | input | 0 or vdd | static trim code, trim4 is the MSB |
+| pd | input | 0 or vdd | power-down, active high: every bias, the sink and the common-gate device off |
 
 ## Operating range
 
@@ -49,45 +50,52 @@ Every row is measured at the corners below, unless it names its own. Resistors a
 
 ## Results
 
-Each cell gives the worst figure of the row at the corner, with every block on its schematic (sch) from signoff run at commit 374faee, and with eo_core extracted and eo_bias and eo_rin on their schematics (ext) from signoff run at commit 374faee. A model row gives the model's own prediction (model, sch or ext) or its difference from the transistors of that run (model vs sch or ext).
+Each cell gives the worst figure of the row at the corner, with every block on its schematic (sch) from signoff run at commit a065a27, and with eo_core extracted and eo_bias and eo_rin on their schematics (ext) from signoff run at commit ee2b79f. A model row gives the model's own prediction (model, sch or ext) or its difference from the transistors of that run (model vs sch or ext).
 
 The status takes every figure shown in the row. For a missed row, best is the tightest limit the row would meet, its worst figure over every corner and both runs. A figure measured at no corner, such as the area, is shown at every corner.
 
 | Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | 0.49 to 0.51 | mS | 0.4997 (sch) / 0.4997 (ext) | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | met |
-| function | 0.49 to 0.51 | mS | 0.4997 (sch) / 0.4997 (ext) | 0.5005 (sch) / 0.5006 (ext) | 0.4998 (sch) / 0.4998 (ext) | 0.4977 (sch) / 0.4977 (ext) | 0.5007 (sch) / 0.5007 (ext) | met |
-| noise | <= 30 | nV/rtHz | 21.81 (sch) / 21.88 (ext) | 18.56 (sch) / 18.68 (ext) | 24.69 (sch) / 24.73 (ext) | 23.79 (sch) / 23.93 (ext) | 23.7 (sch) / 23.72 (ext) | met |
-| thd | <= -60 | dB | -71.08 (sch) / -70.56 (ext) | -72.26 (sch) / -71.62 (ext) | -70.37 (sch) / -69.92 (ext) | -68.13 (sch) / -67.52 (ext) | -67.82 (sch) / -67.43 (ext) | met |
-| bandwidth | >= 50 | MHz | 819.7 (sch) / 675.8 (ext) | 901.4 (sch) / 747.7 (ext) | 775.4 (sch) / 652.6 (ext) | 713 (sch) / 609.1 (ext) | 709 (sch) / 593.3 (ext) | met |
-| zvg | <= 4 | Ohm | 1.393 (sch) / 1.461 (ext) | 1.252 (sch) / 1.328 (ext) | 1.465 (sch) / 1.532 (ext) | 1.997 (sch) / 2.109 (ext) | 2.049 (sch) / 2.12 (ext) | met |
-| phase_margin | >= 50 | deg | 61.94 (sch) / 56.34 (ext) | 63.39 (sch) / 58.11 (ext) | 58.33 (sch) / 52.48 (ext) | 63.76 (sch) / 58.4 (ext) | 62.87 (sch) / 57.63 (ext) | met |
-| gm_trimmed | <= 1 | % | 0.2564 (sch) / 0.2929 (ext) | 0.3405 (sch) / 0.7123 (ext) | 0.2394 (sch) / 0.3505 (ext) | 0.705 (sch) / 0.5798 (ext) | 0.3506 (sch) / 0.6489 (ext) | met |
-| supply_current | <= 1.1 | mA | 0.8782 (sch) / 0.8782 (ext) | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | met |
-| model_noise | <= 1.5 | dB | 0.7208 (model vs sch) / 0.7405 (model vs ext) | 0.705 (model vs sch) / 0.7223 (model vs ext) | 0.7469 (model vs sch) / 0.7685 (model vs ext) | 0.6945 (model vs sch) / 0.7155 (model vs ext) | 0.7017 (model vs sch) / 0.7253 (model vs ext) | met |
-| gm_untrimmed (stretch) | reported | % | 0.2564 (sch) / 0.2929 (ext) | 9.157 (sch) / 9.19 (ext) | 12.88 (sch) / 12.96 (ext) | 14.51 (sch) / 14.54 (ext) | 15.81 (sch) / 15.84 (ext) | reported |
-| thd_10mhz (stretch) | <= -45 | dB | -46.32 (sch) / -44.84 (ext) | -47.11 (sch) / -45.57 (ext) | -45.9 (sch) / -44.4 (ext) | -43.18 (sch) / -41.81 (ext) | -42.88 (sch) / -41.71 (ext) | stretch, missed (best -41.71) |
+| function | 0.49 to 0.51 | mS | 0.4997 (sch) / 0.4997 (ext) | 0.5005 (sch) / 0.5005 (ext) | 0.4998 (sch) / 0.4998 (ext) | 0.4976 (sch) / 0.4976 (ext) | 0.5006 (sch) / 0.5006 (ext) | met |
+| noise | <= 30 | nV/rtHz | 21.7 (sch) / 21.74 (ext) | 18.46 (sch) / 18.56 (ext) | 24.56 (sch) / 24.57 (ext) | 23.64 (sch) / 23.75 (ext) | 23.52 (sch) / 23.51 (ext) | met |
+| thd | <= -60 | dB | -71.68 (sch) / -71.2 (ext) | -72.9 (sch) / -72.31 (ext) | -71 (sch) / -70.58 (ext) | -68.83 (sch) / -68.28 (ext) | -68.62 (sch) / -68.29 (ext) | met |
+| bandwidth | >= 50 | MHz | 727.3 (sch) / 617.9 (ext) | 798 (sch) / 684.9 (ext) | 685 (sch) / 591 (ext) | 636.1 (sch) / 556.1 (ext) | 633.1 (sch) / 548.2 (ext) | met |
+| zvg | <= 4 | Ohm | 1.294 (sch) / 1.358 (ext) | 1.16 (sch) / 1.23 (ext) | 1.351 (sch) / 1.413 (ext) | 1.85 (sch) / 1.953 (ext) | 1.866 (sch) / 1.93 (ext) | met |
+| phase_margin | >= 50 | deg | 65.49 (sch) / 64.12 (ext) | 69.29 (sch) / 68.12 (ext) | 60.44 (sch) / 58.87 (ext) | 65.88 (sch) / 64.71 (ext) | 65.05 (sch) / 63.62 (ext) | met |
+| gm_trimmed | <= 1 | % | 0.2509 (sch) / 0.2558 (ext) | 0.2895 (sch) / 0.7257 (ext) | 0.2585 (sch) / 0.3129 (ext) | 0.5564 (sch) / 0.6282 (ext) | 0.3165 (sch) / 0.6527 (ext) | met |
+| supply_current | <= 1.1 | mA | 0.9509 (sch) / 0.9509 (ext) | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | met |
+| model_noise | <= 1.5 | dB | 0.7597 (model vs sch) / 0.7605 (model vs ext) | 0.7517 (model vs sch) / 0.7482 (model vs ext) | 0.7775 (model vs sch) / 0.7821 (model vs ext) | 0.735 (model vs sch) / 0.7337 (model vs ext) | 0.7403 (model vs sch) / 0.7438 (model vs ext) | met |
+| gm_untrimmed (stretch) | reported | % | 0.2509 (sch) / 0.2558 (ext) | 9.152 (sch) / 9.15 (ext) | 12.88 (sch) / 12.94 (ext) | 14.51 (sch) / 14.51 (ext) | 15.81 (sch) / 15.81 (ext) | reported |
+| thd_10mhz (stretch) | <= -45 | dB | -51.46 (sch) / -50.91 (ext) | -52.68 (sch) / -52.01 (ext) | -50.76 (sch) / -50.29 (ext) | -48.68 (sch) / -48.05 (ext) | -48.43 (sch) / -48.02 (ext) | stretch, met |
 | gm_drift (stretch) | <= 2 | % | 3.184 (sch) / 3.184 (ext) | 3.19 (sch) / 3.19 (ext) | 3.177 (sch) / 3.177 (ext) | 3.19 (sch) / 3.19 (ext) | 3.187 (sch) / 3.187 (ext) | stretch, missed (best 3.19) |
-| gain_margin | >= 10 | dB | 15.75 (sch) / 14.62 (ext) | 17.5 (sch) / 16.4 (ext) | 14.06 (sch) / 12.94 (ext) | 15.13 (sch) / 14.22 (ext) | 14.9 (sch) / 13.96 (ext) | met |
-| step_settling | <= 30 | ns | 17.84 (sch) / 20.68 (ext) | 16.98 (sch) / 21.18 (ext) | 17.57 (sch) / 19.75 (ext) | 23.48 (sch) / 27 (ext) | 23.75 (sch) / 26.45 (ext) | met |
-| headroom | >= 0.15 | V | 0.2125 (sch) / 0.2125 (ext) | 0.1525 (sch) / 0.1529 (ext) | 0.1716 (sch) / 0.1695 (ext) | 0.1619 (sch) / 0.1623 (ext) | 0.1603 (sch) / 0.1598 (ext) | met |
-| recovery | <= 1000 | ns | 23.17 (sch) / 25.37 (ext) | 11.32 (sch) / 11.57 (ext) | 94.15 (sch) / 105.6 (ext) | 11.84 (sch) / 12.19 (ext) | 11.97 (sch) / 22.53 (ext) | met |
-| recovery_low | <= 1000 | ns | 11.69 (sch) / 11.81 (ext) | 12.08 (sch) / 12.26 (ext) | 10.6 (sch) / 10.87 (ext) | 12.06 (sch) / 12.44 (ext) | 12.18 (sch) / 12.43 (ext) | met |
-| idle_current | 0.665 to 0.735 | mA | 0.7197 (sch) / 0.7153 (ext) | 0.7162 (sch) / 0.6862 (ext) | 0.7233 (sch) / 0.7202 (ext) | 0.7173 (sch) / 0.712 (ext) | 0.7168 (sch) / 0.7138 (ext) | met |
-| model_noise_level | <= 30 | nV/rtHz | 20.07 (model, sch) / 20.09 (model, ext) | 17.11 (model, sch) / 17.19 (model, ext) | 22.66 (model, sch) / 22.63 (model, ext) | 21.96 (model, sch) / 22.04 (model, ext) | 21.86 (model, sch) / 21.82 (model, ext) | met |
-| model_zvg_agreement (stretch) | reported | dB | 0.0131 (model vs sch) / 0.0552 (model vs ext) | 0.049 (model vs sch) / 0.0991 (model vs ext) | 0.0111 (model vs sch) / 0.0444 (model vs ext) | 0.0234 (model vs sch) / 0.0336 (model vs ext) | 0.021 (model vs sch) / 0.0309 (model vs ext) | reported |
-| model_thd_agreement (stretch) | reported | dB | 1.903 (model vs sch) / 1.915 (model vs ext) | 1.756 (model vs sch) / 1.736 (model vs ext) | 2.084 (model vs sch) / 2.114 (model vs ext) | 1.556 (model vs sch) / 1.532 (model vs ext) | 1.573 (model vs sch) / 1.585 (model vs ext) | reported |
-| model_thd_10mhz_agreement (stretch) | reported | dB | 1.966 (model vs sch) / 2.314 (model vs ext) | 2.169 (model vs sch) / 2.547 (model vs ext) | 1.92 (model vs sch) / 2.224 (model vs ext) | 1.7 (model vs sch) / 1.962 (model vs ext) | 1.73 (model vs sch) / 2.025 (model vs ext) | reported |
-| thd_mismatch | <= -60 | dB | not a corner of this row | not a corner of this row | not a corner of this row | -67.43 (sch) / -66.82 (ext) | not a corner of this row | met |
-| phase_margin_mismatch | >= 50 | deg | not a corner of this row | not a corner of this row | 58.46 (sch) / 52.68 (ext) | not a corner of this row | not a corner of this row | met |
-| gain_margin_mismatch | >= 10 | dB | not a corner of this row | not a corner of this row | 13.65 (sch) / 12.66 (ext) | not a corner of this row | not a corner of this row | met |
+| gain_margin | >= 10 | dB | 14.7 (sch) / 15.95 (ext) | 14.83 (sch) / 16.38 (ext) | 14.84 (sch) / 15.5 (ext) | 16.32 (sch) / 17.48 (ext) | 16.27 (sch) / 17.08 (ext) | met |
+| step_settling | <= 30 | ns | 3.525 (sch) / 5.595 (ext) | 4.275 (sch) / 3.855 (ext) | 7.035 (sch) / 7.865 (ext) | 3.995 (sch) / 8.075 (ext) | 7.125 (sch) / 8.475 (ext) | met |
+| headroom | >= 0.15 | V | 0.2125 (sch) / 0.2125 (ext) | 0.1538 (sch) / 0.1544 (ext) | 0.1713 (sch) / 0.1692 (ext) | 0.1591 (sch) / 0.1575 (ext) | 0.1603 (sch) / 0.1598 (ext) | met |
+| recovery | <= 1000 | ns | 10.32 (sch) / 10.34 (ext) | 10.29 (sch) / 10.31 (ext) | 47.97 (sch) / 40.38 (ext) | 10.21 (sch) / 10.25 (ext) | 10.28 (sch) / 10.3 (ext) | met |
+| recovery_low | <= 1000 | ns | 10.53 (sch) / 10.52 (ext) | 10.7 (sch) / 10.58 (ext) | 10.33 (sch) / 10.35 (ext) | 10.44 (sch) / 10.47 (ext) | 10.52 (sch) / 10.53 (ext) | met |
+| idle_current | 0.665 to 0.735 | mA | 0.716 (sch) / 0.713 (ext) | 0.7129 (sch) / 0.6909 (ext) | 0.719 (sch) / 0.7177 (ext) | 0.7143 (sch) / 0.7103 (ext) | 0.7139 (sch) / 0.7121 (ext) | met |
+| model_noise_level | <= 30 | nV/rtHz | 19.88 (model, sch) / 19.92 (model, ext) | 16.93 (model, sch) / 17.03 (model, ext) | 22.46 (model, sch) / 22.45 (model, ext) | 21.72 (model, sch) / 21.83 (model, ext) | 21.6 (model, sch) / 21.58 (model, ext) | met |
+| model_zvg_agreement (stretch) | reported | dB | 0.0075 (model vs sch) / 0.0047 (model vs ext) | 0.0061 (model vs sch) / 0.0026 (model vs ext) | 0.0108 (model vs sch) / 0.0097 (model vs ext) | 0.0102 (model vs sch) / 0.0067 (model vs ext) | 0.0109 (model vs sch) / 0.0086 (model vs ext) | reported |
+| model_thd_agreement (stretch) | reported | dB | 2.079 (model vs sch) / 2.144 (model vs ext) | 1.981 (model vs sch) / 2.025 (model vs ext) | 2.269 (model vs sch) / 2.341 (model vs ext) | 1.693 (model vs sch) / 1.742 (model vs ext) | 1.729 (model vs sch) / 1.807 (model vs ext) | reported |
+| model_thd_10mhz_agreement (stretch) | reported | dB | 2.394 (model vs sch) / 2.48 (model vs ext) | 2.348 (model vs sch) / 2.408 (model vs ext) | 2.498 (model vs sch) / 2.588 (model vs ext) | 2.068 (model vs sch) / 2.138 (model vs ext) | 2.088 (model vs sch) / 2.191 (model vs ext) | reported |
+| thd_mismatch | <= -60 | dB | not a corner of this row | not a corner of this row | not a corner of this row | -67.88 (sch) / -67.4 (ext) | not a corner of this row | met |
+| phase_margin_mismatch | >= 50 | deg | not a corner of this row | not a corner of this row | 59.1 (sch) / 57.48 (ext) | not a corner of this row | not a corner of this row | met |
+| gain_margin_mismatch | >= 10 | dB | not a corner of this row | not a corner of this row | 14.31 (sch) / 14.66 (ext) | not a corner of this row | not a corner of this row | met |
+| swing_headroom | >= 0.15 | V | 0.2592 (sch) / 0.2592 (ext) | 0.1724 (sch) / 0.1706 (ext) | 0.2477 (sch) / 0.2475 (ext) | 0.1592 (sch) / 0.1576 (ext) | 0.2301 (sch) / 0.2316 (ext) | met |
+| stage3_split (stretch) | <= 5 | % | not a corner of this row | 22.8 (sch) / 23.11 (ext) | not a corner of this row | not a corner of this row | 4.236 (sch) / 4.405 (ext) | stretch, missed (best 23.11) |
+| pd_supply_current | <= 10000 | nA | 16.69 (sch) / 17.52 (ext) | 0.04845 (sch) / 0.5665 (ext) | 3810 (sch) / 3967 (ext) | 62.32 (sch) / 60.46 (ext) | 3237 (sch) / 3370 (ext) | met |
+| pd_supply_current_typical | <= 1000 | nA | 16.69 (sch) / 17.52 (ext) | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | met |
+| pd_leakage | <= 1000 | nA | 0.5459 (sch) / 0.8429 (ext) | 0.01904 (sch) / 0.3161 (ext) | 19.18 (sch) / 19.98 (ext) | 6.652 (sch) / 6.787 (ext) | 19.2 (sch) / 20 (ext) | met |
+| wake_up | <= 10 | us | 4.57 (sch) / 4.62 (ext) | 5.563 (sch) / 5.586 (ext) | 4.2 (sch) / 4.191 (ext) | 5.231 (sch) / 5.255 (ext) | 5.142 (sch) / 5.178 (ext) | met |
+| power_down | <= 1 | us | 0.008169 (sch) / 0.008745 (ext) | 0.009235 (sch) / 0.01001 (ext) | 0.007419 (sch) / 0.008163 (ext) | 0.01097 (sch) / 0.01138 (ext) | 0.008977 (sch) / 0.009483 (ext) | met |
 
-The core's own rows, on its extracted layout (ext), from signoff run at commit 374faee:
+The core's own rows, on its extracted layout (ext), from signoff run at commit ee2b79f:
 
 | Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh | Status |
 |---|---|---|---|---|---|---|---|---|
-| core_phase_margin | >= 50 | deg | 56.94 (ext) | 58.77 (ext) | 53.02 (ext) | 59.06 (ext) | 58.33 (ext) | met |
-| core_area (stretch) | reported | um2 | 55571 (ext) | 55571 (ext) | 55571 (ext) | 55571 (ext) | 55571 (ext) | reported |
+| core_phase_margin | >= 50 | deg | 65.31 (ext) | 69.01 (ext) | 60.01 (ext) | 65.33 (ext) | 64.37 (ext) | met |
+| core_area (stretch) | reported | um2 | 20809 (ext) | 20809 (ext) | 20809 (ext) | 20809 (ext) | 20809 (ext) | reported |
 
 ## Row definitions
 
@@ -108,7 +116,7 @@ The core's own rows, on its extracted layout (ext), from signoff run at commit 3
 | gm_drift | Transconductance drift from -40 to 85 C with the code trimmed at 27 C |
 | gain_margin | Smallest loop gain margin over every -180 degree crossing, at inputs of 0.5, 1.0 and 1.5 V |
 | step_settling | Output current within 1% of a 10 mV input step with 0.1 ns edges, at inputs of 0.5, 1.0 and 1.5 V |
-| headroom | Smallest VDS - VDSAT over every transistor of the macro, 1.0 V input |
+| headroom | Smallest VDS - VDSAT over every transistor of the macro at the operating point, at inputs of 0.5, 1.0 and 1.5 V |
 | recovery | Output current back within 1% after the input was driven to VDD, 1.0 V input |
 | recovery_low | Output current back within 1% after the input was driven to 0 V, 1.0 V input |
 | idle_current | Output current at VIN = VREF, the sink less the amplifier's offset over R |
@@ -119,85 +127,99 @@ The core's own rows, on its extracted layout (ext), from signoff run at commit 3
 | thd_mismatch | THD, 1.0 Vpp at 1 MHz centred on 1.0 V, with mismatch |
 | phase_margin_mismatch | Loop phase margin at 0.5 V input, with mismatch |
 | gain_margin_mismatch | Loop gain margin at 0.5 V input, with mismatch |
+| swing_headroom | Smallest VDS - VDSAT of the common-gate device and the stage-3 output PMOS over the settled periods of a 1.0 Vpp, 10 MHz sine centred on 1.0 V |
+| stage3_split | Difference of the stage-3 pair currents over their mean at the operating point, 1.0 V input |
+| pd_supply_current | VDD pin current with pd high and IBIAS on, 1.0 V input |
+| pd_supply_current_typical | VDD pin current with pd high and IBIAS on, 1.0 V input, typical corner |
+| pd_leakage | Larger of the current into out (held at 0.9 V) and out of vin, with pd high |
+| wake_up | From pd falling to the output current within 1% of its settled value, 1.0 V input |
+| power_down | From pd rising to the output current under 1 uA, 1.0 V input |
 | core_phase_margin | Loop phase margin of the extracted core alone, broken at its vgs pin, with a 2 kOhm input resistor and bias from the bench, at inputs of 0.5, 1.0 and 1.5 V |
 | core_area | Area of the drawn core, reported and not bound |
 
+## Power-down
+
+With pd high every tail, follower source and bias copy is off, the common-gate gate is held at vss, and the output and input pins are open. IBIAS may stay on, because it comes from a bias generator that other blocks share. It then flows through the sink's replica to vss, while the sink gate and its 25 pF filter are held at vss. When pd falls, the filter resistor is bypassed from the replica for 7.4 to 9.2 us, timed from pd inside eo_bias by an RC delay and two inverters, so the filter capacitor recharges within the wake-up time. The rows pd_supply_current, pd_leakage, wake_up and power_down above hold the mode.
+
+![Output current after pd falls, signoff run at commit ee2b79f](plots/wake_up.png)
+
 ## Fitted model parameters
 
-Parameters of the error and noise model as fitted at each corner in the extracted run (signoff run at commit 374faee), in SI units.
+Parameters of the error and noise model as fitted at each corner in the extracted run (signoff run at commit ee2b79f), in SI units.
 
 | Parameter | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh |
 |---|---|---|---|---|---|---|
 | celsius | C | 27 | -40 | 85 | 85 | 85 |
 | code |  | 15 | 23 | 6 | 28 | 30 |
 | unit_ratio |  | 1 | 1.098 | 0.8877 | 1.166 | 1.185 |
-| switch_loss | fraction | 0.002821 | 0.003275 | 0.002772 | 0.004378 | 0.003166 |
+| switch_loss | fraction | 0.002811 | 0.003271 | 0.002767 | 0.004371 | 0.00317 |
 | r_in | Ohm | 2001 | 1998 | 2001 | 2009 | 1997 |
 | u0 | V | 0.4992 | 0.4992 | 0.4991 | 0.4992 | 0.4992 |
-| i0 | A | 0.0004543 | 0.00045 | 0.0004582 | 0.000454 | 0.0004544 |
-| g_vg | S | 0.01129 | 0.01337 | 0.009818 | 0.01003 | 0.00975 |
-| c_vg | F | 5.199e-13 | 4.63e-13 | 4.417e-13 | 5.629e-13 | 5.707e-13 |
-| loop_dc | V/V | 9065 | 9482 | 6075 | 6888 | 4141 |
-| gm1 | S | 0.0002315 | 0.0002124 | 0.0002558 | 0.0001834 | 0.000187 |
-| gm2 | S | 0.002034 | 0.002437 | 0.001857 | 0.001416 | 0.00143 |
-| gm3 | S | 0.003406 | 0.00409 | 0.002957 | 0.002448 | 0.002396 |
-| c_load | F | 7.437e-13 | 9.875e-13 | 6.944e-13 | 5.291e-13 | 5.124e-13 |
-| f_parasitic | Hz | 175714180 | 174382143 | 151562740 | 178249931 | 185060018 |
-| f_mirror | Hz | 8514199 | 7640893 | 9363994 | 6830550 | 7366662 |
-| follower | V/V | 0.8224 | 0.8299 | 0.8163 | 0.8143 | 0.8162 |
-| sink_gm | S | 9.285e-05 | 0.000106 | 8.392e-05 | 8.24e-05 | 8.368e-05 |
+| i0 | A | 0.0004543 | 0.00045 | 0.0004581 | 0.0004539 | 0.0004544 |
+| g_vg | S | 0.01129 | 0.01337 | 0.009816 | 0.01003 | 0.009748 |
+| c_vg | F | 5.003e-13 | 4.423e-13 | 4.25e-13 | 5.171e-13 | 5.297e-13 |
+| loop_dc | V/V | 6767 | 6707 | 4967 | 5205 | 3480 |
+| gm1 | S | 0.0002489 | 0.00023 | 0.000277 | 0.0001968 | 0.0002043 |
+| gm2 | S | 0.0002404 | 0.0002845 | 0.0001894 | 0.0002019 | 0.0002032 |
+| gm3 | S | 0.004264 | 0.004437 | 0.003922 | 0.003536 | 0.003433 |
+| gm_ff | S | 0.000545 | 0.0005343 | 0.0005712 | 0.0004459 | 0.0004552 |
+| c_load | F | 4.742e-13 | 3.954e-13 | 5.606e-13 | 6.134e-13 | 5.955e-13 |
+| f_parasitic | Hz | 1.309e+09 | 1.622e+09 | 1.027e+09 | 829521689 | 827369036 |
+| f_mirror | Hz | 59578469 | 53830882 | 64987458 | 48300544 | 49822899 |
+| follower | V/V | 0.8225 | 0.8301 | 0.8165 | 0.8144 | 0.8163 |
+| sink_gm | S | 9.285e-05 | 0.000106 | 8.392e-05 | 8.24e-05 | 8.367e-05 |
 | sink_gmb | S | 1.48e-05 | 1.667e-05 | 1.359e-05 | 1.307e-05 | 1.32e-05 |
 | sink_gds | S | 1.529e-06 | 1.759e-06 | 1.375e-06 | 1.575e-06 | 1.632e-06 |
-| sink_thermal | A2/Hz | 2.357e-24 | 1.9e-24 | 2.686e-24 | 2.643e-24 | 2.665e-24 |
-| sink_flicker | A2 | 1.122e-19 | 1.127e-19 | 1.113e-19 | 1.108e-19 | 1.109e-19 |
-| nsink_low | V2/Hz | 2.64e-14 | 2.178e-14 | 2.913e-14 | 3.562e-14 | 3.761e-14 |
-| nsink_corner | Hz | 4345 | 4031 | 4793 | 3858 | 3629 |
-| nsink_floor | V2/Hz | 2.686e-20 | 1.734e-20 | 3.842e-20 | 4.021e-20 | 4.293e-20 |
-| amplifier_thermal | V2/Hz | 1.884e-16 | 1.41e-16 | 2.282e-16 | 2.608e-16 | 2.512e-16 |
-| amplifier_flicker | V2 | 6.429e-12 | 5.179e-12 | 7.104e-12 | 7.138e-12 | 7.179e-12 |
+| sink_thermal | A2/Hz | 2.356e-24 | 1.9e-24 | 2.686e-24 | 2.643e-24 | 2.665e-24 |
+| sink_flicker | A2 | 1.122e-19 | 1.127e-19 | 1.113e-19 | 1.108e-19 | 1.108e-19 |
+| nsink_low | V2/Hz | 2.629e-14 | 2.169e-14 | 2.9e-14 | 3.548e-14 | 3.746e-14 |
+| nsink_corner | Hz | 4380 | 4060 | 4836 | 3885 | 3655 |
+| nsink_floor | V2/Hz | 2.04e-20 | 1.343e-20 | 2.862e-20 | 3.121e-20 | 3.348e-20 |
+| amplifier_thermal | V2/Hz | 1.82e-16 | 1.36e-16 | 2.204e-16 | 2.527e-16 | 2.421e-16 |
+| amplifier_flicker | V2 | 6.345e-12 | 5.113e-12 | 6.987e-12 | 7.037e-12 | 7.04e-12 |
 
 ## THD over frequency
 
-THD in dB at 1.0 Vpp on 1.0 V, transistors / model, from make sweep at commit 374faee.
+THD in dB at 1.0 Vpp on 1.0 V, transistors / model, from make sweep at commit 4780201.
 
 | Frequency (MHz) | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh |
 |---|---|---|---|---|---|
-| 0.1 | -90.7 / -92.7 | -91.8 / -93.6 | -90.1 / -92.2 | -87.8 / -89.4 | -87.6 / -89.3 |
-| 0.2 | -84.7 / -86.7 | -85.8 / -87.6 | -84.0 / -86.2 | -81.7 / -83.4 | -81.6 / -83.3 |
-| 0.5 | -76.7 / -78.7 | -77.8 / -79.6 | -76.0 / -78.2 | -73.7 / -75.3 | -73.6 / -75.3 |
-| 1 | -70.6 / -72.5 | -71.6 / -73.4 | -69.9 / -72.0 | -67.5 / -69.1 | -67.4 / -69.0 |
-| 2 | -64.1 / -65.8 | -65.1 / -66.6 | -63.5 / -65.5 | -60.8 / -62.1 | -60.8 / -62.2 |
-| 5 | -53.9 / -55.4 | -54.5 / -56.0 | -53.6 / -55.2 | -49.9 / -51.3 | -50.1 / -51.5 |
-| 10 | -44.8 / -47.2 | -45.6 / -48.1 | -44.4 / -46.6 | -41.8 / -43.8 | -41.7 / -43.7 |
-| 20 | -40.3 / -41.9 | -42.3 / -43.7 | -38.5 / -40.3 | -39.5 / -40.1 | -39.3 / -39.9 |
+| 0.1 | -91.2 / -93.3 | -92.3 / -94.3 | -90.6 / -92.9 | -88.3 / -90.0 | -88.3 / -90.1 |
+| 0.2 | -85.2 / -87.3 | -86.3 / -88.3 | -84.6 / -86.9 | -82.2 / -84.0 | -82.3 / -84.1 |
+| 0.5 | -77.2 / -79.4 | -78.3 / -80.4 | -76.6 / -78.9 | -74.3 / -76.0 | -74.3 / -76.1 |
+| 1 | -71.2 / -73.3 | -72.3 / -74.3 | -70.6 / -72.9 | -68.3 / -70.0 | -68.3 / -70.1 |
+| 2 | -65.2 / -67.3 | -66.3 / -68.3 | -64.6 / -66.9 | -62.3 / -64.0 | -62.3 / -64.1 |
+| 5 | -57.2 / -59.4 | -58.3 / -60.4 | -56.5 / -59.0 | -54.3 / -56.1 | -54.3 / -56.2 |
+| 10 | -50.9 / -53.4 | -52.0 / -54.4 | -50.3 / -52.9 | -48.0 / -50.2 | -48.0 / -50.2 |
+| 20 | -43.9 / -47.2 | -45.2 / -48.5 | -43.2 / -46.3 | -41.0 / -44.1 | -41.0 / -44.0 |
 
-![THD over frequency, make sweep at commit 374faee](plots/thd_vs_frequency.png)
+![THD over frequency, make sweep at commit 4780201](plots/thd_vs_frequency.png)
 
 ## Trim yield
 
-Transconductance error after trim, transistor samples with mismatch against the model's predicted distribution, from make sweep at commit 374faee.
+Transconductance error after trim, transistor samples with mismatch against the model's predicted distribution, from make sweep at commit 4780201.
 
 | Corner | Samples | Limit (%) | Worst error (%) | Yield | Model yield |
 |---|---|---|---|---|---|
-| tt_1v80_27 | 300 | 1 | 0.357 | 100.0 % | 100.0 % |
-| ff_1v62_85_rhigh | 300 | 1 | 0.733 | 100.0 % | 100.0 % |
+| tt_1v80_27 | 300 | 1 | 0.389 | 100.0 % | 100.0 % |
+| ff_1v62_85_rhigh | 300 | 1 | 0.718 | 100.0 % | 100.0 % |
 
-![Trim error histogram, make sweep at commit 374faee](plots/trim_error_histogram.png)
+![Trim error histogram, make sweep at commit 4780201](plots/trim_error_histogram.png)
 
 ## Noise
 
-Input-referred noise density at ff_1v98_85, transistors and model with the model's terms, from make sweep at commit 374faee.
+Input-referred noise density at ff_1v98_85, transistors and model with the model's terms, from make sweep at commit 4780201.
 
-![Noise spectrum, make sweep at commit 374faee](plots/noise_spectrum.png)
+![Noise spectrum, make sweep at commit 4780201](plots/noise_spectrum.png)
 
 ## Virtual-ground impedance
 
-Z_vg over frequency at every swept corner, transistors and model, from make sweep at commit 374faee.
+Z_vg over frequency at every swept corner, transistors and model, from make sweep at commit 4780201.
 
-![Z_vg over frequency, make sweep at commit 374faee](plots/zvg_vs_frequency.png)
+![Z_vg over frequency, make sweep at commit 4780201](plots/zvg_vs_frequency.png)
 
 ## Loop gain
 
-Loop gain magnitude and phase at ff_1v98_85, transistors and model, from make sweep at commit 374faee.
+Loop gain magnitude and phase at ff_1v98_85, transistors and model, from make sweep at commit 4780201.
 
-![Loop gain, make sweep at commit 374faee](plots/loop_gain.png)
+![Loop gain, make sweep at commit 4780201](plots/loop_gain.png)
