@@ -119,7 +119,7 @@ results: $(VENV)/ready layout
 	  build/signoff/elastic_ohm_schematic/spec/values.csv build/signoff/elastic_ohm/spec/values.csv
 
 # CORNER CROSSINGS
-# Not part of make check. It takes about a minute on 8 cores and rewrites doc/crossings.rst.
+# Not part of make check. It takes about 80 s on 8 cores and rewrites doc/crossings.rst.
 crossings: $(VENV)/ready
 	$(PYTHON) tools/crossings.py "make crossings at commit $$(git describe --always --dirty)"
 

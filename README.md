@@ -82,7 +82,7 @@ The idle bench also prints the output current's sensitivity to VDD, referred to 
 
 The thinnest margins on the extracted core are the headroom (0.154 V at ss_1v62_m40, on a stage-3 follower source), the headroom at the bottom of a 10 MHz, 1 Vpp swing (0.158 V at ss_1v62_85, on the stage-3 output PMOS) and the trimmed transconductance (0.73% against 1% at ss_1v62_m40). The stretch row stage3_split is missed (23.1% at ss_1v62_m40 against 5%) and stands in signoff/pending with gm_drift.
 
-`make crossings` runs the op, zvg and loop benches at 36 crossings of process, temperature, supply and passives, on the schematic (about a minute on 8 cores; not part of CI). Its last run, at commit f3c7acc, is in doc/crossings.rst: every crossing meets the headroom, zvg and margin rows (0.152 V, 2.05 Ohm, 57.0 degrees and 14.0 dB at worst), and the trim codes run from 1 to 30.
+`make crossings` runs the op, zvg and loop benches at 36 crossings of process, temperature, supply and passives, on the schematic (about 80 s on 8 cores; not part of CI). Its last run, at commit 9ebaa42, is in doc/crossings.rst: every crossing meets the headroom, zvg and margin rows (0.153 V, 1.87 Ohm, 59.5 degrees and 12.3 dB at worst), and the trim codes run from 1 to 30.
 
 ## Error and noise model
 
@@ -222,7 +222,7 @@ Other targets:
 | `make layout` | draws eo_core from layout/eo_core.tcl into build/layout (Magic, GDS too) | seconds |
 | `make blocks` | the short testbench of each block at the typical corner, and eo_output with the drawn length of diffusion | seconds |
 | `make results` | every row with eo_core on its schematic, then the table above from that run and the last sign-off run | about two minutes |
-| `make crossings` | the op, zvg and loop benches at 36 corner crossings, written to doc/crossings.rst | about a minute |
+| `make crossings` | the op, zvg and loop benches at 36 corner crossings, written to doc/crossings.rst | about 80 s |
 | `make layout-png` | renders doc/eo_core_layout.png from the GDS | seconds |
 
 The design has no logic, because the trim bits are static pins. There is therefore no RTL, no logic testbench and no OpenROAD flow.
