@@ -167,7 +167,7 @@ def distortion(code, fin):
     control = "\n".join([
         decks.set_code(code),
         "set fourgridsize = 4096",
-        f"tran {period / 2000:g} {4 * period:g} {2 * period:g} {period / 2000:g}",
+        f"tran {period / 1000:g} {3 * period:g} {1.5 * period:g} {period / 1000:g}",
         f"fourier {fin:g} v(iout)",
         "let current = fourier11[1]",
         decks.reading("fundamental", "current[1]"),
