@@ -33,8 +33,7 @@ Simulator and kit
 * **Vectors lost between operating points.** ngspice keeps a let vector in the plot of its analysis, so a reading taken at one op is gone after the next. The trim step copies each reading into the const plot as ``{$curplot}.v(vin)``.
 * **Trim step in the decks refused parts at the range ends.** Readings passed through shell variables keep six digits, so a ratio of exactly 1.20 read 1.20001 and the deck refused a part that the solver trims. tests/test_trim_at_corner.py runs the step against an ideal macro and found it. The readings now stay vectors, and the range check has the solver's part-per-billion allowance.
 * **``setplot noise1`` failed in the noise bench.** The plot number counts every analysis of the run, so after the trim operating points the noise plot has another name. The bench reads the current plot instead.
-
-* **CI at 31 minutes.** With the power-down, swing and split benches the clean-clone CI took 31 min 22 s on 8 cores, 28 min of it in the spec check, whose 26 rows ran 13,300 s of single-thread runs. The THD transients (thd and model_thd, 50 runs) and the step bench (15 runs) were 6,500 s of that. They now take 1000 points a period over three periods instead of 2000 over four, and 0.02 ns steps instead of 0.01 ns. THD moved by under 0.001 dB at ss_1v62_85, ff_1v62_85_rhigh and tt_1v80_27, the model's THD agreement not at all at tt_1v80_27, and the settling time by 0.005 ns at most (``signoff sim`` of thd, model_thd and step, extracted core).
+* **CI at 31 minutes.** With the power-down, swing and split benches the clean-clone CI took 31 min 22 s on 8 cores, 28 min of it in the spec check, whose 26 rows ran 13,300 s of single-thread runs. The THD transients (thd and model_thd, 50 runs) and the step bench (15 runs) were 6,500 s of that. They now take 1000 points a period over three periods instead of 2000 over four, and 0.02 ns steps instead of 0.01 ns. Over every corner and mismatch sample, THD moved by 0.0001 dB at most, the model's THD agreement not at all, and the settling time by 0.015 ns at most (the CI run at commit 739a578 against the sign-off run at commit ee2b79f, extracted core). CI then took 17 min 37 s.
 
 Five corners and mismatch
 -------------------------
