@@ -213,6 +213,18 @@ def main(thd=False):
     except model.FitError as error:
         raise decks.SimulationError(f"model fit: {error}") from None
     (folder / "model_parameters.json").write_text(json.dumps(parameters.as_dict(), indent=1) + "\n")
+    print(f"code = {code}")
+
+    # THD AGREEMENT
+    if thd:
+        for fin, values in harmonics.items():
+            label = f"{fin / 1e6:g}mhz"
+            measured = 20 * math.log10(values["thd_percent"] / 100)
+            predicted = model.thd_db(parameters, fin, VIN_PP)
+            print(f"model_thd_{label}_db = {predicted:.3f}")
+            print(f"transistor_thd_{label}_db = {measured:.3f}")
+            print(f"thd_{label}_agreement_db = {abs(predicted - measured):.3f}")
+        return
 
     # AGREEMENT WITH THE TRANSISTORS
     frequency, output_noise = columns(folder / "output_noise.txt", 2)
@@ -224,16 +236,6 @@ def main(thd=False):
     transistor_zvg = abs(np.interp(6.0, np.log10(frequency), z_re) + 1j * np.interp(6.0, np.log10(frequency), z_im))
     model_zvg = abs(model.zvg(parameters, 1e6))
 
-    print(f"code = {code}")
-    if thd:
-        for fin, values in harmonics.items():
-            label = f"{fin / 1e6:g}mhz"
-            measured = 20 * math.log10(values["thd_percent"] / 100)
-            predicted = model.thd_db(parameters, fin, VIN_PP)
-            print(f"model_thd_{label}_db = {predicted:.3f}")
-            print(f"transistor_thd_{label}_db = {measured:.3f}")
-            print(f"thd_{label}_agreement_db = {abs(predicted - measured):.3f}")
-        return
     for name, value in parameters.summary().items():
         print(f"fit_{name} = {value:.6g}")
     for name, value in terms.items():

@@ -2,7 +2,7 @@
 after a trim at the corner, and their difference over their mean."""
 
 from bench import decks, netlist
-from bench.swing import BENCH_INSTANCE, CORE, TOP, netlist_files
+from bench.swing import core_devices, netlist_files
 
 OUTPUT = "v3"
 
@@ -36,10 +36,8 @@ def difference_pct(output, diode):
 
 def main():
     try:
-        cells = netlist.read(netlist_files())
-        netlist.flatten(cells, TOP)
-        prefix = (BENCH_INSTANCE,) + netlist.instance_path(cells, TOP, CORE)
-        output, diode = pair(netlist.flatten(cells, CORE))
+        prefix, devices = core_devices(netlist.read(netlist_files()))
+        output, diode = pair(devices)
     except netlist.NetlistError as error:
         raise decks.SimulationError(str(error)) from None
 

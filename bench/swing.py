@@ -32,11 +32,16 @@ def netlist_files():
             decks.ROOT / "circuit" / f"{TOP}.spice"]
 
 
+def core_devices(cells):
+    """The instance prefix of the core in the bench and its transistors, after a check
+    that the macro above it reads whole."""
+    netlist.flatten(cells, TOP)
+    return (BENCH_INSTANCE,) + netlist.instance_path(cells, TOP, CORE), netlist.flatten(cells, CORE)
+
+
 def find_devices(cells, roles=ROLES):
     """Devices of each role, flattened below the core, and the instance prefix of the core."""
-    netlist.flatten(cells, TOP)
-    prefix = (BENCH_INSTANCE,) + netlist.instance_path(cells, TOP, CORE)
-    devices = netlist.flatten(cells, CORE)
+    prefix, devices = core_devices(cells)
     found = {}
     for role, (ends, kind) in roles.items():
         found[role] = netlist.channel(devices, ends, kind)
@@ -97,17 +102,14 @@ def worst(margins):
 # RUN
 
 def control(code, groups, prefix, period):
-    lines = [decks.set_code(code)]
-    for index, group in enumerate(groups):
-        vectors = [device.vector(prefix, quantity) for device in group for quantity in ("vds", "vdsat")]
-        lines.append("save " + " ".join(vectors))
+    vectors = [" ".join(device.vector(prefix, quantity) for device in group for quantity in ("vds", "vdsat"))
+               for group in groups]
+    lines = [decks.set_code(code)] + [f"save {group}" for group in vectors]
     # Saving starts a few steps early, because ngspice keeps the first sample at or
     # after the start and the window must be covered from its first instant.
     step = period / STEPS
     lines.append(f"tran {step:g} {RUN_PERIODS * period:g} {SETTLE_PERIODS * period - 5 * step:g} {step:g}")
-    for index, group in enumerate(groups):
-        vectors = [device.vector(prefix, quantity) for device in group for quantity in ("vds", "vdsat")]
-        lines.append(f"wrdata swing_{index}.txt " + " ".join(vectors))
+    lines += [f"wrdata swing_{index}.txt {group}" for index, group in enumerate(vectors)]
     lines.append(decks.reading("points", "length(time)"))
     return "\n".join(lines)
 

@@ -154,6 +154,15 @@ def test_garbled_wake_waveform_fails_the_plots(root):
     assert "line 1" in result.stderr and "pd_wake_waveform.txt" in result.stderr
 
 
+def test_wake_waveform_without_a_falling_edge_fails_the_plots(root):
+    path = root / "build/signoff/elastic_ohm/spec/pd_wake/tt_1v80_27_vin_dc_1.0/pd_wake_waveform.txt"
+    path.write_text(" 0.0 1e-3 0.0 0.0\n 1e-6 1e-3 1e-6 0.0\n")
+    result = run("plots.py", root)
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == [result.stderr.strip()]
+    assert "pd does not start high and fall" in result.stderr
+
+
 def test_plots_are_small_pictures(root):
     result = run("plots.py", root)
     assert result.returncode == 0, result.stderr

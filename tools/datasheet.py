@@ -206,6 +206,9 @@ def read_wake(root, corner_names):
                 column.append(value)
         if len(columns[0]) < 2:
             raise InputError(f"{path} holds fewer than two points")
+        high = max(columns[2])
+        if columns[2][0] < high / 2 or min(columns[2]) >= high / 2:
+            raise InputError(f"{path}: pd does not start high and fall")
         waves[corner] = columns
     return waves
 
