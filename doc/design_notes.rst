@@ -99,7 +99,7 @@ The figures are from ``signoff sim`` of the pd_static, pd_wake and pd_entry deck
 * **Bypass too weak at ss_1v62_m40.** nrep sits at 0.875 V there, so two 4 um switches in series had about 76 kOhm and the wake-up took 21 us. The nrep-side switch is 20 um and the nsink-side switch 10 um wide, which gives 5.6 us.
 * **Charge injection when the bypass opens.** A 20 um nsink-side switch left a 1.07 mV step on the sink gate, -0.44% of I_OUT. A dummy switch cancelled it, but its gate sat at VDD in normal mode and coupled the supply into the sink gate, which worsened the idle bench's VDD figure at 1 MHz by 6 to 7 dB. The dummy was dropped and the switch halved, which leaves 0.33 mV and 0.3% at worst.
 * **False settling readings in transient.** With trapezoidal integration the output current rang by 0.7 uA after the power-down edge, and with reltol = 1e-3 it wobbled by 0.4% during the wake-up. The two transient decks use gear integration and reltol = 1e-4.
-* The RC sets how long the bypass stays on after a long power-down. A power-down much shorter than about 10 us leaves the delay capacitor partly charged and gives a shorter bypass; that case was not simulated.
+* **Short power-downs wake up slowly.** The RC sets how long the bypass stays on, and it charges in power-down through the same 2.4 MOhm that times the bypass, while the pull-down empties the sink gate within 0.3 us. A pd pulse of 3, 5 or 7 us therefore leaves the gate to recharge through 1.2 MOhm and 25 pF, and the wake-up takes 103 to 146, 29 to 97 and 4.2 to 43 us over the five corners. A pulse of 10 us gives 4.2 to 5.5 us, as a long power-down does (``signoff sim`` of a pulse variant of pd_wake on the schematic, commit b99f7fc). This is not mended yet. It is W1 in the design review, with power-on, a late or missing IBIAS and the bypass's load on nrep (W2 to W5), and the row pd_events in signoff/pending.
 
 Headroom under signal and the stage-3 mirror
 --------------------------------------------

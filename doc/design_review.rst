@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work by reading the specification and the plan and working concrete cases through it. A second reading of the plan added four cases (S1 to S4). A reading of the first cut's netlists and single-bench runs at the corners and crossings, and a set-up from a fresh clone, added five more (C1 to C5). A trial of the working day as a new user would meet it added U1 and U2, and the error and noise model added M1 and M2. Each line gives the failing case, its severity, the fix, and the test or run that covers it now. Figures named "the sign-off run" come from ``signoff run signoff/elastic_ohm.toml`` at commit f3c7acc, on the extracted core with the bias block and the input resistor on their schematics.
+The plan was reviewed before any circuit work by reading the specification and the plan and working concrete cases through it. A second reading of the plan added four cases (S1 to S4). A reading of the first cut's netlists and single-bench runs at the corners and crossings, and a set-up from a fresh clone, added five more (C1 to C5). A trial of the working day as a new user would meet it added U1 and U2, and the error and noise model added M1 and M2. Each line gives the failing case, its severity, the fix, and the test or run that covers it now. Figures named "the sign-off run" come from ``signoff run signoff/elastic_ohm.toml`` at commit ee2b79f, on the extracted core with the bias block and the input resistor on their schematics, unless a line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The standard pfet_01v8 threshold (1.0 V at tt, 1.1 V at ss and -40 C) turns off both PMOS tails at ss_1v62_m40 and puts the stage-3 pair in triode at tt.
      - blocks the design
      - pfet_01v8_lvt for the pairs, followers and stage-3 mirror, nfet_01v8_lvt for the loads, sink and common-gate device. Headroom floor of 0.15 V (VDS - VDSAT) on every transistor.
-     - The op bench lists every transistor at each corner, and the project row headroom holds the smallest margin at 0.15 V or more (0.153 V at ss_1v62_m40 in the sign-off run; the 36 crossings on the schematic are in doc/crossings.rst).
+     - The op bench lists every transistor at each corner, and the project row headroom holds the smallest margin at 0.15 V or more (0.154 V at ss_1v62_m40 in the sign-off run; the 36 crossings on the schematic are in doc/crossings.rst).
    * - R2
      - Once eo_core is drawn, the loop has no wire left to break, so phase_margin cannot run on the extracted core.
      - breaks a row
@@ -41,22 +41,22 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The amplifier bandwidth gm1 / (2 pi Cm1) is passed through the follower at about 0.8, so Z_vg at ff_1v98_85 reaches the 4 Ohm limit.
      - breaks a row
      - Loop gain at 1 MHz budgeted with the follower gain, at the hot corners where gm1 and the common-gate gm are lowest. The common-gate device is 300 um wide, so 1/(gm + gmb) is near 90 Ohm at 0.45 mA, and Cm1 is 0.5 pF (C1).
-     - zvg and loop benches at every corner, fu_mhz printed (Z_vg 2.12 Ohm at worst, fu 24 to 36 MHz in the sign-off run).
+     - zvg and loop benches at every corner, fu_mhz printed (Z_vg 1.95 Ohm at worst in the sign-off run, fu 24 to 36 MHz in the sign-off run at commit f3c7acc, before the wideband loop).
    * - R7
      - With gm3 at 0.4 mS the second pole pair has a Q near 2.7 and the loop oscillates, and the Miller right-half-plane zero costs phase.
      - breaks a row
      - gm3 raised to about 6 mS a side (600 uA tail), Cm2 sized for damping rather than bandwidth.
-     - Loop bench at every corner and input, with the gain_margin row (12.9 dB at worst in the sign-off run).
+     - Loop bench at every corner and input, with the gain_margin row (15.5 dB at worst in the sign-off run).
    * - R8
      - nfet_01v8 flicker noise at 1 MHz from the sink and the stage-1 load takes the total to about 31.5 nV/rtHz.
      - breaks a row
      - nfet_01v8_lvt for the sink and the stage-1 load.
-     - Noise bench at every corner with the largest contributions printed (24.7 nV/rtHz at ff_1v98_85 in the sign-off run).
+     - Noise bench at every corner with the largest contributions printed (24.6 nV/rtHz at ff_1v98_85 in the sign-off run).
    * - R9
      - With 0.35 um resistor units, head mismatch puts the worst of 30 trimmed samples over 1%. The plan also gave the drift with the wrong sign.
      - margin risk
      - Units 1.41 um wide, each its own instance. Drift is +2.9% at -40 C and -3.3% at 85 C.
-     - gm_trimmed row, 30 samples at every corner (0.71% at worst, ss_1v62_m40), and the drift bench (+2.88% and -3.18% at tt).
+     - gm_trimmed row, 30 samples at every corner (0.73% at worst, ss_1v62_m40), and the drift bench (+2.88% and -3.18% at tt).
    * - S1
      - A phase margin read at the first unity crossing passes a loop whose gain rises back above unity at a badly damped pair. Seen while compensating: with Cm2 at 0.1 pF the first crossing near 90 MHz read about 55 degrees, while the loop gain crossed unity twice more near 250 MHz.
      - breaks a row
@@ -65,8 +65,8 @@ The plan was reviewed before any circuit work by reading the specification and t
    * - S2
      - Signed error figures pass any negative error, because their rows have only a maximum.
      - breaks a row
-     - gm_error_pct, gm_error_untrimmed_pct and gm_drift_pct are magnitudes, the worst taken by magnitude. noise_agreement_db will be the magnitude of the dB ratio.
-     - tests/test_figures.py with errors of -1.8% and -3.3%. The model bench is not built yet (pending row model).
+     - gm_error_pct, gm_error_untrimmed_pct and gm_drift_pct are magnitudes, the worst taken by magnitude. noise_agreement_db is the magnitude of the dB ratio.
+     - tests/test_figures.py with errors of -1.8% and -3.3%, and tests/test_model.py with a model reading 2 dB low and high.
    * - S3
      - The 10 Ohm source drop is trimmed into the transconductance. In the sign-off run the tester readings at 0.7 V and 1.5 V were taken at 0.6992 V and 1.4960 V on the pin, so a solver fed the nominal voltages would read the conductance 0.4% low and trim it 0.4% high.
      - margin risk
@@ -80,23 +80,23 @@ The plan was reviewed before any circuit work by reading the specification and t
    * - C1
      - Z_vg of 5.4 Ohm and THD of -61.5 dB at ss_1v62_85, and 5.2 Ohm at ff_1v62_85_rhigh. The loop gain at 1 MHz was 26 to 27 dB, and gm1 and the common-gate gm fall when hot.
      - breaks a row
-     - Two more locked corners. Cm1 from 1.5 to 0.5 pF with Cm2 at 1.5 pF and stage 2 at 20 uA, stage 3 at 600 uA, the common-gate device 300 um wide.
-     - zvg and thd rows at five corners (2.12 Ohm and -67.4 dB at worst in the sign-off run), and thd_mismatch with 30 samples at ss_1v62_85 (-66.8 dB at worst).
+     - Two more locked corners. Cm1 from 1.5 to 0.5 pF, stage 3 at 600 uA, the common-gate device 300 um wide. Stage 2 and Cm2 moved again for the wideband loop (D7).
+     - zvg and thd rows at five corners (1.95 Ohm and -68.3 dB at worst in the sign-off run), and thd_mismatch with 30 samples at ss_1v62_85 (-67.4 dB at worst).
    * - C2
      - The sink was 0.69 to 0.80 mA over the corners, 135 uA/V against VDD and 4.7% sigma with mismatch, behind three mirrors at unequal drain voltages, with its replica in eo_bias.
      - breaks the fixed 0.7 mA sink
      - IBIAS flows straight into a two-finger replica beside the sink in eo_output (1:70, two series units against 35 parallel), whose drain is shifted down by two units to 0.39 V against the sink's 0.30 V. The bias lines are degenerated copies of the replica.
-     - idle_current row, 30 samples at five corners (0.686 to 0.720 mA in the sign-off run). The idle bench prints the VDD sensitivity (see the design notes).
+     - idle_current row, 30 samples at five corners (0.691 to 0.718 mA in the sign-off run). The idle bench prints the VDD sensitivity (see the design notes).
    * - C3
      - VDS - VDSAT of 0.096 to 0.127 V on the sink and stage-3 tail at the hot, low-supply corners.
      - margin risk
      - nb unit doubled in width (8 um, L = 2 um), so the stage-3 tail runs at a lower VDSAT. The sink keeps 0.2 V of degeneration at 140 fingers.
-     - headroom row at five corners (0.153 V at worst in the sign-off run) and ``make crossings`` (doc/crossings.rst).
+     - headroom row at five corners and three inputs (0.154 V at worst in the sign-off run) and ``make crossings`` (doc/crossings.rst).
    * - C4
      - With 30 to 80 fF added on every node the gain margin at ff_1v98_85 fell from 11.3 to 10.3 dB.
      - margin risk
-     - Margin kept on the schematic, then the mirror nodes that extraction loads most were made faster (design notes). On the extracted core the gain margin is 12.9 dB and the phase margin 52.5 degrees at worst, THD -67.4 dB and Z_vg 2.12 Ohm, against 3.4 Ohm and -64 dB aimed for after extraction.
-     - gain_margin, phase_margin and their mismatch rows on the extracted core (12.7 dB and 52.7 degrees at worst with mismatch), and core_loop in signoff/eo_core.toml (53.0 degrees at worst).
+     - Margin kept on the schematic, then the mirror nodes that extraction loads most were made faster (design notes). On the extracted core the gain margin is 15.5 dB and the phase margin 58.9 degrees at worst, THD -68.3 dB and Z_vg 1.95 Ohm, against 3.4 Ohm and -64 dB aimed for after extraction.
+     - gain_margin, phase_margin and their mismatch rows on the extracted core (14.7 dB and 57.5 degrees at worst with mismatch), and core_loop in signoff/eo_core.toml (60.0 degrees at worst).
    * - C5
      - On a fresh clone ``make check`` stopped with "No module named pytest", because only the CI script made the Python environment.
      - breaks the set-up
@@ -184,3 +184,42 @@ The drawn core and the plan beyond the specification were read a second time: th
      - wrong fix
      - The feedforward pair drives v2 and v2r (about 0.55 mS fitted at tt_1v80_27). THD at 1 MHz stays set by gm1 / Cm1.
      - Recorded attempt figures in the design notes, and the model's gm_ff fitted at every corner by the model bench.
+
+The power-down mode, the feedforward pair and their benches were read a third time, with variants of the pd decks run on the schematic at the corners. The wideband loop, the headroom under signal and the power-down entry held in every case tried. The power-down exit did not: it holds only after a long power-down with IBIAS present. W1 to W5 are open, and the row pd_events in signoff/pending stands for them. Figures come from ``signoff sim`` of deck variants on the schematic at commit b99f7fc, at tt_1v80_27 unless a line names other corners. The deck variants are not part of the project yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - A pd pulse of 0.3 to 3 us. The pull-down empties the sink gate within 0.3 us, while the bypass timer's RC, which charges and discharges through the same 2.4 MOhm, stays under its threshold or only just crosses it, so the gate recharges through 1.2 MOhm and 25 pF. Pulses of 3, 5 and 7 us from normal operation give wake-ups of 103 to 146, 29 to 97 and 4.2 to 43 us over the five corners at vin of 1.0 V, and a pulse of 10 us gives 4.2 to 5.5 us, as a long power-down does.
+     - breaks the 10 us wake-up
+     - Open. The timer is to be set at once while the macro is off and started when it is told to run.
+     - None in the project yet (pd_events in signoff/pending).
+   * - W2
+     - Power-on with pd low. The timer starts discharged, so the bypass never fires and I_OUT takes about 170 us to reach 1%.
+     - breaks start-up
+     - Open. The same timer, set while the supply is low.
+     - None in the project yet (pd_events).
+   * - W3
+     - pd low with the IBIAS pin open. Only pd holds v3, f2 and f2r low, so the stage-3 mirror's leakage lifts the common-gate gate to 1.76 V and the device joins vin through 2 kOhm to the output: +188.3, -47.0 and -281.5 uA into out at vin of 0.5, 1.0 and 1.5 V.
+     - breaks the output in a bias fault
+     - Open. A bias detector in eo_bias, so that the macro stays off while pd is high or the bias is absent.
+     - None in the project yet (pd_events).
+   * - W4
+     - IBIAS arriving some microseconds after pd falls finds the bypass spent, because it is timed from pd alone (about 30 to 200 us to 1% for 5 to 9 us of delay, in the runs of this reading).
+     - breaks the wake-up when the bias generator starts with the macro
+     - Open. The timer started by pd low and bias present together.
+     - None in the project yet (pd_events).
+   * - W5
+     - The bypass dumps the empty 25 pF onto nrep, which starves every bias copy for about a microsecond. At ff_1v98_85 with a 1 Vpp, 10 MHz input the output reaches -44 uA (sourcing into the ADC) 0.9 us after pd falls, and at vin of 1.5 V it is still 0.66% off at 10 us.
+     - margin risk, the ADC driven out of range
+     - Open. The filter capacitor charged from a source that the bias copies do not share.
+     - None in the project yet (pd_events).
+
+The same reading found that the recovery deck integrates with the trapezoidal method, which rings from step to step at ff_1v98_85. The recovery row reads 40.4 ns there on the extracted core in the sign-off run at commit ee2b79f against about 10 ns at the other corners, and the design is not at fault. The deck is to move to gear integration with the other transient decks.

@@ -476,6 +476,14 @@ def power_down(lines, label):
         "replica for 7.4 to 9.2 us, timed from pd inside eo_bias by an RC delay and two inverters, so the filter capacitor "
         "recharges within the wake-up time. The rows pd_supply_current, pd_leakage, wake_up and power_down above hold the mode.",
         "",
+        "The mode holds only after pd has been high for 10 us or more with IBIAS present, which is the case the wake_up"
+        " row covers. Shorter pd pulses leave the bypass timer short of its threshold (3, 5 and 7 us gave wake-ups of "
+        "103 to 146, 29 to 97 and 4.2 to 43 us over the five corners), and with pd low and the IBIAS pin open the "
+        "output carries up to 281.5 uA out of the pin at tt_1v80_27 (signoff sim of variants of the pd_wake and "
+        "pd_static decks on the schematic at commit b99f7fc). Power-on with pd low and IBIAS arriving after pd falls "
+        "also miss 10 us. Until the mode is mended, pd must stay high through power-on and while IBIAS settles, and for"
+        " at least 10 us before it is released.",
+        "",
         f"![Output current after pd falls, {label}](plots/wake_up.png)",
     ]
 

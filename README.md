@@ -80,7 +80,7 @@ Spread over 30 mismatch samples on the extracted core, in the same run:
 
 The idle bench also prints the output current's sensitivity to VDD, referred to the input over 0.5 mS. Over every corner and sample of the same run it is -36.8 to -37.2 dB at DC, which is the bench's bias source (10 MOhm to VDD, 7 uA/V at the output), and -52.2 to -53.8 dB at 1 MHz. doc/design_notes.rst gives the figure without that source.
 
-The thinnest margins on the extracted core are the headroom (0.154 V at ss_1v62_m40, on a stage-3 follower source), the headroom at the bottom of a 10 MHz, 1 Vpp swing (0.158 V at ss_1v62_85, on the stage-3 output PMOS) and the trimmed transconductance (0.73% against 1% at ss_1v62_m40). The stretch row stage3_split is missed (23.1% at ss_1v62_m40 against 5%) and stands in signoff/pending with gm_drift.
+The thinnest margins on the extracted core are the headroom (0.154 V at ss_1v62_m40, on a stage-3 follower source), the headroom at the bottom of a 10 MHz, 1 Vpp swing (0.158 V at ss_1v62_85, on the stage-3 output PMOS) and the trimmed transconductance (0.73% against 1% at ss_1v62_m40). The stretch row stage3_split is missed (23.1% at ss_1v62_m40 against 5%) and stands in signoff/pending with gm_drift, beside pd_events, the orders of events in which power-down does not yet hold (see Power-down).
 
 `make crossings` runs the op, zvg and loop benches at 36 crossings of process, temperature, supply and passives, on the schematic (about 80 s on 8 cores; not part of CI). Its last run, at commit 9ebaa42, is in doc/crossings.rst: every crossing meets the headroom, zvg and margin rows (0.153 V, 1.87 Ohm, 59.5 degrees and 12.3 dB at worst), and the trim codes run from 1 to 30.
 
@@ -155,7 +155,19 @@ With pd high every tail, follower source, bias copy and the sink are off, the co
 | wake_up, pd falling to I_OUT within 1% of its settled value, vin at 1.0 V | 10 us | 5.59 us | ss_1v62_m40 |
 | power_down, pd rising to I_OUT under 1 uA | 1 us | 0.011 us | ss_1v62_85 |
 
-The figures are from signoff run at commit ee2b79f, and the results table above gives every corner. The datasheet plots the wake-up at every corner. A power-down much shorter than about 10 us leaves the delay capacitor partly charged and gives a shorter bypass; that case was not simulated.
+The figures are from signoff run at commit ee2b79f, and the results table above gives every corner. The datasheet plots the wake-up at every corner.
+
+The mode holds only after a power-down of 10 us or more with IBIAS present, because the bypass is timed by an RC from the falling edge of pd alone and nothing senses the bias. Shorter pd pulses leave the timer short of its threshold after the sink gate has already been emptied, and a power-down with no bias leaves the output driven.
+
+| Event, vin at 1.0 V | Wake-up to 1% over the five corners |
+|---|---|
+| pd high for 1 us | over 148 us (not settled at the end of the run, tt_1v80_27 and ss_1v62_m40) |
+| pd high for 3 us | 103 to 146 us |
+| pd high for 5 us | 29 to 97 us |
+| pd high for 7 us | 4.2 to 43 us |
+| pd high for 10 us | 4.2 to 5.5 us, as after a long power-down |
+
+With pd low and the IBIAS pin open the output carries +188.3, -47.0 and -281.5 uA at vin of 0.5, 1.0 and 1.5 V (tt_1v80_27). Both come from `signoff sim` of variants of the pd_wake and pd_static decks on the schematic at commit b99f7fc, which are not yet benches of the project. Power-on with pd low and IBIAS arriving after pd falls also miss 10 us. These cases are W1 to W5 in doc/design_review.rst and stand open in signoff/pending as pd_events. Until the mode is mended, a system must hold pd high through power-on and while IBIAS settles, and for at least 10 us with IBIAS present before it releases pd, which is the order of events that the wake_up row covers.
 
 ## Trim
 
