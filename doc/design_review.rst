@@ -185,7 +185,7 @@ The drawn core and the plan beyond the specification were read a second time: th
      - The feedforward pair drives v2 and v2r (about 0.55 mS fitted at tt_1v80_27). THD at 1 MHz stays set by gm1 / Cm1.
      - Recorded attempt figures in the design notes, and the model's gm_ff fitted at every corner by the model bench.
 
-The power-down mode, the feedforward pair and their benches were read a third time, with variants of the pd decks run on the schematic at the corners. The wideband loop, the headroom under signal and the power-down entry held in every case tried. The power-down exit did not: it holds only after a long power-down with IBIAS present. W1 to W5 are open, and the row pd_events in signoff/pending stands for them. Figures come from ``signoff sim`` of deck variants on the schematic at commit b99f7fc, at tt_1v80_27 unless a line names other corners. The deck variants are not part of the project yet.
+The power-down mode, the feedforward pair and their benches were read a third time, with variants of the pd decks run on the schematic at the corners. The wideband loop, the headroom under signal and the power-down entry held in every case tried. The power-down exit did not, because it holds only after pd has been high for 10 us or more with IBIAS present. W1 to W5 are open, and the row pd_events in signoff/pending stands for them. Figures come from ``signoff sim`` of deck variants on the schematic at commit b99f7fc, at tt_1v80_27 unless a line names other corners. The deck variants are not part of the project yet.
 
 .. list-table::
    :header-rows: 1
@@ -197,7 +197,7 @@ The power-down mode, the feedforward pair and their benches were read a third ti
      - Fix
      - Test or run
    * - W1
-     - A pd pulse of 0.3 to 3 us. The pull-down empties the sink gate within 0.3 us, while the bypass timer's RC, which charges and discharges through the same 2.4 MOhm, stays under its threshold or only just crosses it, so the gate recharges through 1.2 MOhm and 25 pF. Pulses of 3, 5 and 7 us from normal operation give wake-ups of 103 to 146, 29 to 97 and 4.2 to 43 us over the five corners at vin of 1.0 V, and a pulse of 10 us gives 4.2 to 5.5 us, as a long power-down does.
+     - A pd pulse shorter than about 10 us. The pull-down empties the sink gate within 0.3 us, while the bypass timer's RC, which charges and discharges through the same 2.4 MOhm, stays under its threshold or only just crosses it, so the gate recharges through 1.2 MOhm and 25 pF. Pulses of 3, 5 and 7 us from normal operation give wake-ups of 103 to 146, 29 to 97 and 4.2 to 43 us over the five corners at vin of 1.0 V, and a pulse of 10 us gives 4.2 to 5.5 us, as a long power-down does.
      - breaks the 10 us wake-up
      - Open. The timer is to be set at once while the macro is off and started when it is told to run.
      - None in the project yet (pd_events in signoff/pending).
