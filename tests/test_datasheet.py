@@ -9,6 +9,7 @@ TOOLS = Path(__file__).resolve().parent.parent / "tools"
 PLOT_FILES = ("thd_vs_frequency.png", "noise_spectrum.png", "zvg_vs_frequency.png",
               "loop_gain.png", "trim_error_histogram.png", "wake_up.png")
 CORNERS = ("tt_1v80_27", "ss_1v62_m40", "ff_1v98_85", "ss_1v62_85", "ff_1v62_85_rhigh")
+WAKE_FOLDER = "build/signoff/elastic_ohm/spec/pd_wake"
 TERMS = ("input_resistor", "sink_channel", "sink_degeneration", "sink_gate", "stage1")
 
 # function_typical is met at its one corner, bandwidth meets its 50 MHz floor, and
@@ -71,7 +72,7 @@ def root(tmp_path):
     for name in PLOT_FILES:
         (plots / name).write_bytes(b"\x89PNG\r\n\x1a\n")
     for corner in CORNERS:
-        wake = tmp_path / "build" / "signoff" / "elastic_ohm" / "spec" / "pd_wake" / f"{corner}_vin_dc_1.0"
+        wake = tmp_path / WAKE_FOLDER / f"{corner}_vin_dc_1.0"
         wake.mkdir(parents=True)
         points = [(step * 1e-6, 0.0 if step < 3 else 0.45e-3, 1.8 if step < 2 else 0.0) for step in range(10)]
         (wake / "pd_wake_waveform.txt").write_text(
@@ -145,22 +146,17 @@ def test_missing_sweep_key_fails_with_one_line(root):
         assert "sink_gate" in result.stderr
 
 
-def test_garbled_wake_waveform_fails_the_plots(root):
-    path = root / "build/signoff/elastic_ohm/spec/pd_wake/ss_1v62_85_vin_dc_1.0/pd_wake_waveform.txt"
-    path.write_text(" 0.0 1e-3 0.0\n 1e-6 1e-3 1e-6 0.0\n")
+@pytest.mark.parametrize("corner, text, expected", [
+    ("ss_1v62_85", " 0.0 1e-3 0.0\n 1e-6 1e-3 1e-6 0.0\n", ("line 1", "pd_wake_waveform.txt")),
+    ("tt_1v80_27", " 0.0 1e-3 0.0 0.0\n 1e-6 1e-3 1e-6 0.0\n", ("pd does not start high and fall",)),
+], ids=["garbled", "no_falling_edge"])
+def test_bad_wake_waveform_fails_the_plots(root, corner, text, expected):
+    (root / WAKE_FOLDER / f"{corner}_vin_dc_1.0" / "pd_wake_waveform.txt").write_text(text)
     result = run("plots.py", root)
     assert result.returncode == 1
     assert result.stderr.splitlines() == [result.stderr.strip()]
-    assert "line 1" in result.stderr and "pd_wake_waveform.txt" in result.stderr
-
-
-def test_wake_waveform_without_a_falling_edge_fails_the_plots(root):
-    path = root / "build/signoff/elastic_ohm/spec/pd_wake/tt_1v80_27_vin_dc_1.0/pd_wake_waveform.txt"
-    path.write_text(" 0.0 1e-3 0.0 0.0\n 1e-6 1e-3 1e-6 0.0\n")
-    result = run("plots.py", root)
-    assert result.returncode == 1
-    assert result.stderr.splitlines() == [result.stderr.strip()]
-    assert "pd does not start high and fall" in result.stderr
+    for phrase in expected:
+        assert phrase in result.stderr
 
 
 def test_plots_are_small_pictures(root):
