@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 CORNER ?= tt_1v80_27
 CONFIG := signoff/elastic_ohm.toml
-BENCHES := function trim drift model model_thd noise thd ac zvg loop step supply op recovery idle swing split pd_static pd_wake pd_entry
+BENCHES := function trim drift model model_thd noise thd ac zvg loop step supply op recovery idle swing split pd_static pd_wake pd_entry pd_pulse power_on bias_late no_bias wake_swing
 JOBS ?= $(shell nproc)
 BLOCKS := eo_stage1 eo_stage2 eo_stage3 eo_output eo_bias eo_rin
 VENV := build/venv
@@ -62,18 +62,23 @@ datasheet: plots
 	$(PYTHON) tools/datasheet.py
 
 # LAYOUT
-# Magic draws the core from layout/eo_core.tcl into build/layout.
-layout: $(LAYOUT)/eo_core.mag
+# Magic draws the core and the bias block from layout/*.tcl into build/layout.
+layout: $(LAYOUT)/eo_bias.mag
 
 # Magic reads a cell from disk when it loads it, so every build starts in an
-# empty folder.
-$(LAYOUT)/eo_core.mag: layout/eo_core.tcl
+# empty folder, and both blocks are drawn in one rule. The bias block's cells
+# are named b_ so that none replaces one of the core's.
+$(LAYOUT)/eo_bias.mag: layout/eo_core.tcl layout/eo_bias.tcl layout/procs.tcl
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
-	@cd $(LAYOUT) && $(MAGIC) $(CURDIR)/layout/eo_core.tcl < /dev/null > magic.log 2>&1; \
-	grep -q "^layout: done" magic.log || { tail -20 magic.log; rm -f eo_core.mag; echo "make layout: Magic stopped; see $(LAYOUT)/magic.log" >&2; exit 1; }
+	@cd $(LAYOUT) && for block in eo_core eo_bias; do \
+	  $(MAGIC) $(CURDIR)/layout/$$block.tcl < /dev/null > $$block.log 2>&1; \
+	  grep -q "^layout: done" $$block.log || { tail -20 $$block.log; rm -f eo_core.mag eo_bias.mag; \
+	    echo "make layout: Magic stopped on $$block; see $(LAYOUT)/$$block.log" >&2; exit 1; }; \
+	done
 
 layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT)/eo_core.gds -rd png=doc/eo_core_layout.png
+	klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT)/eo_bias.gds -rd png=doc/eo_bias_layout.png
 
 blocks:
 	@mkdir -p build/blocks

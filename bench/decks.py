@@ -61,7 +61,7 @@ def deck(title, control, source="dc 1.0", circuit=WHOLE):
 
 def set_code(code):
     """Control lines that drive the trim pins with a 5-bit code."""
-    return "\n".join(f"alter vtrim{bit} dc = {(code >> bit) & 1} * bench_vdd" for bit in range(5))
+    return "\n".join(f"alter etrim{bit} gain = {(code >> bit) & 1}" for bit in range(5))
 
 
 def reading(label, vector):

@@ -6,18 +6,20 @@ Vsupply vsupply 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 Rsupply vsupply vdd 1 noisy=0
 Vreference vreference 0 {vref}
 Rreference vreference vref 1k noisy=0
-Ibias vdd ibias {ibias}
+Ibias vdd ibias dc {ibias} pwl(0 {ibias} 1 {ibias})
 Ribias vdd ibias 10meg noisy=0
 
 * INPUT DRIVER
 Rsource vin_drive vin 10 noisy=0
 
 * TRIM PINS
-Vtrim0 trim0_drive 0 0
-Vtrim1 trim1_drive 0 0
-Vtrim2 trim2_drive 0 0
-Vtrim3 trim3_drive 0 0
-Vtrim4 trim4_drive 0 0
+* Each driver follows VDD with a gain of 0 or 1, as the logic that holds
+* the code does when the supply ramps.
+Etrim0 trim0_drive 0 vdd 0 0
+Etrim1 trim1_drive 0 vdd 0 0
+Etrim2 trim2_drive 0 vdd 0 0
+Etrim3 trim3_drive 0 vdd 0 0
+Etrim4 trim4_drive 0 vdd 0 0
 Rtrim0 trim0_drive trim0 1k noisy=0
 Rtrim1 trim1_drive trim1 1k noisy=0
 Rtrim2 trim2_drive trim2 1k noisy=0

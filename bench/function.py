@@ -17,6 +17,7 @@ def main():
     control = "\n".join([
         decks.set_code(code),
         "set fourgridsize = 4096",
+        "option method=gear",
         f"tran {period / 2000:g} {4 * period:g} {2 * period:g} {period / 2000:g}",
         f"fourier {fin:g} v(iout) v(vin)",
         "let current = fourier11[1]",

@@ -74,6 +74,7 @@ wrdata {decks.folder() / 'nsink_noise.txt'} onoise_spectrum
 
 * A slow ramp stands in for a DC sweep, which needs gmin stepping at every
 * point with this netlist. Its capacitive currents are nA against the mA signal.
+option method=gear
 tran {stop_s / 200:g} {stop_s:g}
 let vgs_cg = v(xdut.xc.v3) - v(vg)
 let iin = -i(vinput)
@@ -167,6 +168,7 @@ def distortion(code, fin):
     control = "\n".join([
         decks.set_code(code),
         "set fourgridsize = 4096",
+        "option method=gear",
         f"tran {period / 1000:g} {3 * period:g} {1.5 * period:g} {period / 1000:g}",
         f"fourier {fin:g} v(iout)",
         "let current = fourier11[1]",

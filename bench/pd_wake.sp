@@ -1,4 +1,4 @@
-pd_wake: output current after the power-down pin falls, 1.0 V input
+pd_wake: output current after the power-down pin falls from a long power-down
 .include fixture.spice
 .include ../circuit/elastic_ohm.spice
 
@@ -35,7 +35,8 @@ let edge[5] = 0
 alter @vpd[pwl] = edge
 save vsense#branch pd xdut.xs.nsink
 option reltol=1e-4 method=gear
-tran 0.1u 32u 0 50n
+* The run ends 16 us after the event, which is enough to judge 10 us.
+tran 0.1u 18u 0 50n
 
 * Last time outside 1% of the settled current, after the edge. A current
 * still outside at the end of the run gives the run length, a lower bound.
@@ -48,8 +49,11 @@ if t_last >= t_end
 end
 let wake_us = (t_last - 2e-6) * 1e6
 let settled_ma = {$settled_plot}.i_settled * 1e3
+let after = time gt 2e-6
+let wake_min_ua = vecmin(i(vsense) * after + (1 - after)) * 1e6
 echo "wake_us = $&wake_us"
 echo "settled_ma = $&settled_ma"
+echo "wake_min_ua = $&wake_min_ua"
 
 * WAVEFORM FOR THE DATASHEET
 linearize i(vsense) v(pd)

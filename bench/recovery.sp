@@ -10,6 +10,7 @@ Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
 
 .control
 alter vinput dc = bench_vin_dc
+option method=gear
 tran 1n 11u 0 2n
 meas tran iout_rest avg v(iout) from=0.5u to=1u
 let band = 0.01 * abs(iout_rest)

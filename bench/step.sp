@@ -13,6 +13,7 @@ Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
 .control
 alter vinput dc = bench_vin_dc
 * Steps of 0.01 ns gave settling times within 0.015 ns of these.
+option method=gear
 tran 0.02n 120n 0 0.02n
 meas tran iout_before avg v(iout) from=10n to=20n
 meas tran iout_after avg v(iout) from=100n to=120n

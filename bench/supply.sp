@@ -22,6 +22,7 @@ let ramp[1] = 0
 let ramp[2] = 10e-6
 let ramp[3] = bench_vdd
 alter @vsupply[pwl] = ramp
+option method=gear
 tran 50n 300u 0 50n
 meas tran idd_early avg i(vsupply) from=250u to=260u
 meas tran idd avg i(vsupply) from=290u to=300u

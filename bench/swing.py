@@ -108,6 +108,7 @@ def control(code, groups, prefix, period):
     # Saving starts a few steps early, because ngspice keeps the first sample at or
     # after the start and the window must be covered from its first instant.
     step = period / STEPS
+    lines.append("option method=gear")
     lines.append(f"tran {step:g} {RUN_PERIODS * period:g} {SETTLE_PERIODS * period - 5 * step:g} {step:g}")
     lines += [f"wrdata swing_{index}.txt {group}" for index, group in enumerate(vectors)]
     lines.append(decks.reading("points", "length(time)"))

@@ -17,6 +17,7 @@ set fourgridsize = 4096
 let tstep = bench_period / 1000
 let tstop = 3 * bench_period
 let tsave = 1.5 * bench_period
+option method=gear
 tran $&tstep $&tstop $&tsave $&tstep
 fourier $&bench_fin v(iout) v(vin)
 let thd_db = 20 * log10(thd11 / 100)

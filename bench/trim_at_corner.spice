@@ -45,11 +45,11 @@ end
 if trim_code < 0
   let trim_code = 0
 end
-alter vtrim4 dc = floor(trim_code / 16) * bench_vdd
-alter vtrim3 dc = (floor(trim_code / 8) - 2 * floor(trim_code / 16)) * bench_vdd
-alter vtrim2 dc = (floor(trim_code / 4) - 2 * floor(trim_code / 8)) * bench_vdd
-alter vtrim1 dc = (floor(trim_code / 2) - 2 * floor(trim_code / 4)) * bench_vdd
-alter vtrim0 dc = (trim_code - 2 * floor(trim_code / 2)) * bench_vdd
+alter etrim4 gain = floor(trim_code / 16)
+alter etrim3 gain = floor(trim_code / 8) - 2 * floor(trim_code / 16)
+alter etrim2 gain = floor(trim_code / 4) - 2 * floor(trim_code / 8)
+alter etrim1 gain = floor(trim_code / 2) - 2 * floor(trim_code / 4)
+alter etrim0 gain = trim_code - 2 * floor(trim_code / 2)
 echo "trim_code = $&trim_code"
 echo "trim_ratio = $&trim_ratio"
 .endc

@@ -7,8 +7,8 @@ Xs vdd vss vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd vg vg elastic_ohm
 .subckt elastic_ohm_vgs vdd vss vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd vg vgs
 * One-letter instances keep device paths within the 20 characters that
 * ngspice prints in its device listing.
-Xc vdd vss vg vgs vref out pb pbf nb nsink ibias pd eo_core
-Xb vdd vss ibias pb pbf nb nsink pd eo_bias
+Xc vdd vss vg vgs vref out pb pbf nb nsink ibias pdc eo_core
+Xb vdd vss ibias pb pbf nb nsink pd pdc eo_bias
 Xr vin vg trim0 trim1 trim2 trim3 trim4 vss eo_rin
 
 * ROUTING BETWEEN BLOCKS
@@ -18,5 +18,6 @@ Cw_pbf pbf vss 15f    ; wire-load estimate
 Cw_nb nb vss 15f      ; wire-load estimate
 Cw_nsink nsink vss 15f ; wire-load estimate
 Cw_ibias ibias vss 15f ; wire-load estimate, pin to the replica
-Cw_pd pd vss 15f     ; wire-load estimate
+Cw_pd pd vss 15f      ; wire-load estimate
+Cw_pdc pdc vss 15f     ; wire-load estimate, power-down of the core
 .ends elastic_ohm_vgs

@@ -99,7 +99,41 @@ The figures are from ``signoff sim`` of the pd_static, pd_wake and pd_entry deck
 * **Bypass too weak at ss_1v62_m40.** nrep sits at 0.875 V there, so two 4 um switches in series had about 76 kOhm and the wake-up took 21 us. The nrep-side switch is 20 um and the nsink-side switch 10 um wide, which gives 5.6 us.
 * **Charge injection when the bypass opens.** A 20 um nsink-side switch left a 1.07 mV step on the sink gate, -0.44% of I_OUT. A dummy switch cancelled it, but its gate sat at VDD in normal mode and coupled the supply into the sink gate, which worsened the idle bench's VDD figure at 1 MHz by 6 to 7 dB. The dummy was dropped and the switch halved, which leaves 0.33 mV and 0.3% at worst.
 * **False settling readings in transient.** With trapezoidal integration the output current rang by 0.7 uA after the power-down edge, and with reltol = 1e-3 it wobbled by 0.4% during the wake-up. The two transient decks use gear integration and reltol = 1e-4.
-* **Short power-downs wake up slowly.** The RC sets how long the bypass stays on, and it charges in power-down through the same 2.4 MOhm that times the bypass, while the pull-down empties the sink gate within 0.3 us. A pd pulse of 3, 5 or 7 us therefore leaves the gate to recharge through 1.2 MOhm and 25 pF, and the wake-up takes 103 to 146, 29 to 97 and 4.2 to 43 us over the five corners. A pulse of 10 us gives 4.2 to 5.5 us, as a long power-down does (``signoff sim`` of a pulse variant of pd_wake on the schematic, commit b99f7fc). This is not mended yet. It is W1 in the design review, with power-on, a late or missing IBIAS and the bypass's load on nrep (W2 to W5), and the row pd_events in signoff/pending.
+* **Short power-downs wake up slowly.** The RC that set how long the bypass stayed on charged in power-down through the same 2.4 MOhm that timed the bypass, while the pull-down emptied the sink gate within 0.3 us. A pd pulse of 3, 5 or 7 us left the gate to recharge through 1.2 MOhm and 25 pF, and the wake-up took 103 to 146, 29 to 97 and 4.2 to 43 us over the five corners (``signoff sim`` of a pulse variant of pd_wake on the schematic, commit b99f7fc). The next section gives the sequencer that replaced it.
+
+Power-down in every order of events
+-----------------------------------
+
+The macro now runs only while pd is low, IBIAS is present and VDD is up. eo_bias makes en from the three conditions, and every pull-down of the power-down mode holds while en is low. When en rises, a fill timer runs for about 2 us while a source of four pn units fills the 25 pF through the bypass, then the bypass joins nsink to nrep, and pdc, the core's power-down line, falls along a ramp. A second timer starts when pdc has passed mid-supply, and the bypass opens when it runs out. Both timers are emptied at once whenever en is low, so every order of events starts from the same state. Figures below are from ``signoff sim`` of the named decks on the schematic at tt_1v80_27 unless a corner is named, run on the working copy while each change was made.
+
+* **The output sources 90 uA for 1 ns at release.** With pdc switched like the other power-down lines, stage 3 slewed the common-gate gate up by half a volt in under a nanosecond, and the gate-drain overlap pushed the charge out of the out pin before the channel conducted (pd_wake). pdc now falls along a ramp set by an nb copy into a 3.4 pF MOS capacitor, and the core's gate pull-down lets go gradually.
+* **Bypass spent before the core took over.** With the ramp at 0.27 V/us the bypass timer, then run from en, ran out before pdc reached the release level, and the sink gate recharged through the filter (30 us). The bypass timer now starts from rel, which rises once pdc is below mid-supply.
+* **Power-on took 30 us.** With pd low, en rose while VDD was still near 1 V, so both timers ran out before the fill source or the core could work. A supply check (a resistor current mirrored four times against a replica copy) holds en low until VDD is near 1.3 V (1.45 V at ss_1v62_m40, 1.05 V at ff_1v98_85). power_on is now 1.05 us.
+* **The pdc ramp stalled at ff_1v98_85.** Its pull-up was an lvt PMOS, whose leakage at 85 C matched the 0.9 uA of the ramp near 1.2 V, so the release waited for the leakage to give way and the wake-up took 7.5 us there. The pull-up is a standard-threshold PMOS now, and the wake-up at ff_1v98_85 took 3.7 us with the 0.9 uA ramp.
+* **Sequencer held half way at ff_1v98_85.** bias_late did not settle within 30 us, and one mismatch sample of the trim, idle, thd and loop benches gave no value. While en passed mid-supply, the pass switch from nrep and the pull-down of the copies' gate line conducted together and drained IBIAS, which held nrep at 0.45 V, the detector half way and en with it. The pull-down is now 0.42/8 um and takes a few uA at most (bias_late 6.3 us at ff_1v98_85). At 0.42/20 um the ss corners gave no operating point.
+* **The bypass dumped the empty 25 pF onto nrep.** The fill source of four pn units into a diode four replicas wide fills the filter at about 40 uA from a level matched to nrep, so no bias copy gives up its current (W5).
+* **The output sources current while the core takes over under a 10 MHz input.** wake_min_current reads the lowest output current from pd falling with a 1 Vpp, 10 MHz sine at the input. Stage 3 moves the common-gate gate with the signal while the channel is still off, and its gate-drain overlap pushes current out of the pin. The push grows with the slope of the ramp at release. Seven attempts, on copies of the schematic (pd_wake and wake_swing):
+
+  - pdc switched at once: -90 uA;
+  - ramp of 0.7 V/us from a long NMOS into 4 pF: -1.7 uA (pd_wake);
+  - release timed by nb's own rise after en: -6.4 uA, and a wake-up of 13.9 us;
+  - ramp of 0.37 V/us from an nb copy: -0.98 uA in pd_wake, -1.65 uA in wake_swing;
+  - 0.26 V/us: -0.59 uA in pd_wake, -1.55 uA in wake_swing with the lvt pull-up, -2.03 uA with the standard one;
+  - 0.13 V/us (0.45 uA, the design now): -1.65 uA at tt_1v80_27, -1.06 at ss_1v62_m40, -1.23 at ss_1v62_85, and wake-ups of 5.7 us at worst;
+  - 0.07 V/us: -1.21 uA at tt_1v80_27, -0.67 at ss_1v62_m40, -1.00 at ss_1v62_85, with a wake-up of 7.1 us at tt_1v80_27.
+
+  Extrapolated to a flat ramp the push is still about -0.8 uA at tt_1v80_27, so a ramp that meets -1 uA everywhere would need a knee within about 0.1 V of the release level at every corner, and the wake-up would approach 10 us. The row stays in signoff/pending with its best figure.
+* **The detector fault is not caught.** With det tied to "bias present" and the IBIAS pin open, en rises, but the ramp's current comes from nb, which stays at zero without bias, so pdc never falls and the core stays held. no_bias_leakage reads 28.0 nA at worst against 16.4 nA without the fault. The output is held by two means, and the planted fault stays listed as not caught.
+* **Power-on pushes 5 uA out of the pin.** During the VDD ramp the core is released near VDD = 1.3 V, where pdc has only just left the supply, and the output sources up to 5.07 uA for about 0.1 us at tt_1v80_27 (power_on). No row bounds it. A higher supply threshold would stop the macro at ss_1v62_m40.
+
+Drawn bias block
+----------------
+
+eo_bias is drawn in Magic from layout/eo_bias.tcl with the procedures that the core uses (layout/procs.tcl). The 0p35 resistor units of the two timers, the sink-gate filter and the supply check stand in one array with a dummy at each end, the 1p41 degeneration units in a second array, and the five replica copies (three bias copies, the detector and the supply check) in one row with a dummy at each end of every diffusion. The 25 pF capacitor fills six rows under the timer and ramp capacitors, and the logic of the sequencer stands in one line over a metal2 channel along the top.
+
+* **Fingers 0.44 um apart.** The kit's cell at its default contact spacing put poly, li and metal1 of neighbouring 0.15 um fingers under their spacing rules. Such fingers are now drawn 0.54 um apart, which makes their drain and source areas larger than in the schematic.
+* **Latch-up rule on the tall capacitors.** The timer and ramp capacitors had no tap within reach of their middle (LU.2), so each has a tap column on both sides.
+* **Open and missing nets in the first LVS.** The bottom head of a fill-source degeneration unit was left unconnected, and the byp track of the wake-up switches was not drawn, because the row procedure drops a track whose net is also a gate line. Both are drawn by the block script.
 
 Headroom under signal and the stage-3 mirror
 --------------------------------------------

@@ -9,7 +9,9 @@ TOOLS = Path(__file__).resolve().parent.parent / "tools"
 PLOT_FILES = ("thd_vs_frequency.png", "noise_spectrum.png", "zvg_vs_frequency.png",
               "loop_gain.png", "trim_error_histogram.png", "wake_up.png")
 CORNERS = ("tt_1v80_27", "ss_1v62_m40", "ff_1v98_85", "ss_1v62_85", "ff_1v62_85_rhigh")
-WAKE_FOLDER = "build/signoff/elastic_ohm/spec/pd_wake"
+SPEC_FOLDER = "build/signoff/elastic_ohm/spec"
+WAKE_FOLDER = f"{SPEC_FOLDER}/pd_wake"
+EVENTS = (("pd_pulse", "pulse_us_0.1_vin_dc_1.0"), ("power_on", "vin_dc_1.0"), ("bias_late", "delay_us_8_vin_dc_1.0"))
 TERMS = ("input_resistor", "sink_channel", "sink_degeneration", "sink_gate", "stage1")
 
 # function_typical is met at its one corner, bandwidth meets its 50 MHz floor, and
@@ -77,6 +79,12 @@ def root(tmp_path):
         points = [(step * 1e-6, 0.0 if step < 3 else 0.45e-3, 1.8 if step < 2 else 0.0) for step in range(10)]
         (wake / "pd_wake_waveform.txt").write_text(
             "".join(f" {t:.6e}  {i:.6e}  {t:.6e}  {v:.6e}\n" for t, i, v in points))
+        for bench, run in EVENTS:
+            folder = tmp_path / SPEC_FOLDER / bench / f"{corner}_{run}"
+            folder.mkdir(parents=True)
+            points = [(step * 1e-6, 0.0 if step < 3 else 0.45e-3, (step - 2) * 1e-6) for step in range(10)]
+            (folder / f"{bench}_waveform.txt").write_text(
+                "".join(f" {t:.6e}  {i:.6e}  {t:.6e}  {v:.6e}\n" for t, i, v in points))
     return tmp_path
 
 
@@ -167,3 +175,11 @@ def test_plots_are_small_pictures(root):
         assert data.startswith(b"\x89PNG")
         assert int.from_bytes(data[16:20], "big") == 640 and int.from_bytes(data[20:24], "big") == 400
         assert len(data) < 100_000
+
+
+def test_missing_event_waveform_fails_the_plots(root):
+    (root / SPEC_FOLDER / "power_on" / "ff_1v98_85_vin_dc_1.0" / "power_on_waveform.txt").unlink()
+    result = run("plots.py", root)
+    assert result.returncode == 1
+    assert "power_on_waveform.txt" in result.stderr
+    assert "no such file" in result.stderr

@@ -40,7 +40,7 @@ def test_tester_file_feeds_the_solver(tmp_path):
 
 def test_set_code_bits():
     lines = decks.set_code(23).splitlines()
-    assert lines == [f"alter vtrim{bit} dc = {level} * bench_vdd" for bit, level in enumerate((1, 1, 1, 0, 1))]
+    assert lines == [f"alter etrim{bit} gain = {level}" for bit, level in enumerate((1, 1, 1, 0, 1))]
 
 
 def test_settings_must_come_from_signoff(monkeypatch):

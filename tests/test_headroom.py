@@ -90,3 +90,63 @@ def test_garbled_listings(text, message):
 def test_missing_file(tmp_path, capsys):
     assert headroom.main([str(tmp_path / "absent.txt")]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+# The trim switch of LISTING as an extractor names it: X4, with its source
+# and drain in the order the extractor found them.
+CELLS = """
+.subckt rin vg trim4 vss
+X4 vss trim4 vg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+X7 vg vg vg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
+.ends rin
+"""
+EXTRACTED = LISTING.replace("m.xd.xrin.xsw4.msky1", "m.xd.xrin.x4.msky1")
+
+
+def test_exclude_by_channel_net(tmp_path, capsys):
+    listing, cells = tmp_path / "op.txt", tmp_path / "cells.spice"
+    listing.write_text(EXTRACTED)
+    cells.write_text(CELLS)
+    assert headroom.main([str(listing), "--netlist", str(cells),
+                          "--exclude-by", "xd.xrin:rin:channel:vg=trim switches"]) == 0
+    out = capsys.readouterr().out
+    assert "not judged, 2 devices by xd.xrin:rin:channel:vg: trim switches" in out
+    assert out.strip().endswith("headroom_v = 0.1800")
+
+
+def test_exclude_by_gate_net(tmp_path, capsys):
+    listing, cells = tmp_path / "op.txt", tmp_path / "cells.spice"
+    listing.write_text(EXTRACTED)
+    cells.write_text(CELLS)
+    assert headroom.main([str(listing), "--netlist", str(cells),
+                          "--exclude-by", "xd.xrin:rin:gate:trim4=trim switches"]) == 0
+    assert capsys.readouterr().out.strip().endswith("headroom_v = 0.1800")
+
+
+@pytest.mark.parametrize("rule, message", [
+    ("xd.xrin:rin:gate:nothere=x", "picks no device"),
+    ("xd.xrin:rin:bulk:vss=x", "is not gate or channel"),
+    ("xd.xrin:rin:vg=x", "is not PREFIX:CELL:TERMINAL:NETS"),
+    ("xd.xrin:absent:gate:vg=x", "no subcircuit absent"),
+])
+def test_exclude_by_refuses_a_rule_it_cannot_apply(tmp_path, capsys, rule, message):
+    listing, cells = tmp_path / "op.txt", tmp_path / "cells.spice"
+    listing.write_text(EXTRACTED)
+    cells.write_text(CELLS)
+    assert headroom.main([str(listing), "--netlist", str(cells), "--exclude-by", rule]) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_exclude_by_needs_the_netlist(tmp_path):
+    listing = tmp_path / "op.txt"
+    listing.write_text(EXTRACTED)
+    with pytest.raises(SystemExit):
+        headroom.main([str(listing), "--exclude-by", "xd.xrin:rin:gate:trim4=trim switches"])
+
+
+def test_missing_netlist_fails(tmp_path, capsys):
+    listing = tmp_path / "op.txt"
+    listing.write_text(EXTRACTED)
+    assert headroom.main([str(listing), "--netlist", str(tmp_path / "absent.spice"),
+                          "--exclude-by", "xd.xrin:rin:gate:trim4=trim switches"]) == 1
+    assert "cannot read" in capsys.readouterr().err

@@ -24,8 +24,15 @@ MODEL_FOLDER = "build/signoff/elastic_ohm/spec/model"
 SWEEP = "doc/sweep.json"
 PLOTS = "doc/plots"
 OUTPUT = "doc/datasheet.md"
-WAKE_FOLDER = "build/signoff/elastic_ohm/spec/pd_wake"
-WAKE_FILE = "pd_wake_waveform.txt"
+SPEC_FOLDER = "build/signoff/elastic_ohm/spec"
+# Orders of events in the wake-up plot: bench, run folder after the corner,
+# waveform file and title. Each file but pd_wake's holds the time from its event.
+EVENTS = (
+    ("pd_wake", "vin_dc_1.0", "pd_wake_waveform.txt", "long power-down, from pd falling"),
+    ("pd_pulse", "pulse_us_0.1_vin_dc_1.0", "pd_pulse_waveform.txt", "0.1 us pd pulse, from its end"),
+    ("power_on", "vin_dc_1.0", "power_on_waveform.txt", "power-on, from the end of the 5 us VDD ramp"),
+    ("bias_late", "delay_us_8_vin_dc_1.0", "bias_late_waveform.txt", "IBIAS 8 us late, from its rise"),
+)
 PLOT_FILES = ("thd_vs_frequency.png", "noise_spectrum.png", "zvg_vs_frequency.png",
               "loop_gain.png", "trim_error_histogram.png", "wake_up.png")
 NOISE_TERMS = ("input_resistor", "sink_channel", "sink_degeneration", "sink_gate", "stage1")
@@ -183,34 +190,52 @@ def read_sweep(path):
     return sweep
 
 
-def read_wake(root, corner_names):
-    """Wake-up waveforms of the last sign-off run: corner to (time, output current, pd) lists."""
-    folder = root / WAKE_FOLDER
-    waves = {}
+def read_columns(path):
+    """Rows of numbers of a wrdata file, each with the same time in its odd columns."""
+    if not path.is_file():
+        raise InputError(f"cannot read {path}: no such file (make signoff writes it)")
+    rows = []
+    for number, line in enumerate(read_text(path).splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise InputError(f"{path}: line {number} holds a word that is not a number") from None
+        if len(values) != 4 or values[0] != values[2] or not all(math.isfinite(v) for v in values):
+            raise InputError(f"{path}: line {number} is not time, current, time, and a third column")
+        rows.append(values)
+    if len(rows) < 2:
+        raise InputError(f"{path} holds fewer than two points")
+    return rows
+
+
+def read_events(root, corner_names):
+    """Waveforms of every order of events in the last sign-off run: corner to event to (us since, uA)."""
+    events = {}
     for corner in corner_names:
-        path = folder / f"{corner}_vin_dc_1.0" / WAKE_FILE
-        if not path.is_file():
-            raise InputError(f"cannot read {path}: no such file (make signoff writes it)")
-        columns = ([], [], [])
-        for number, line in enumerate(read_text(path).splitlines(), start=1):
-            words = line.split()
-            if not words:
-                continue
-            try:
-                values = [float(word) for word in words]
-            except ValueError:
-                raise InputError(f"{path}: line {number} holds a word that is not a number") from None
-            if len(values) != 4 or values[0] != values[2] or not all(math.isfinite(v) for v in values):
-                raise InputError(f"{path}: line {number} is not time, current, time, pd")
-            for column, value in zip(columns, (values[0], values[1], values[3])):
-                column.append(value)
-        if len(columns[0]) < 2:
-            raise InputError(f"{path} holds fewer than two points")
-        high = max(columns[2])
-        if columns[2][0] < high / 2 or min(columns[2]) >= high / 2:
-            raise InputError(f"{path}: pd does not start high and fall")
-        waves[corner] = columns
-    return waves
+        events[corner] = {}
+        for bench, run, name, _ in EVENTS:
+            path = root / SPEC_FOLDER / bench / f"{corner}_{run}" / name
+            rows = read_columns(path)
+            if bench == "pd_wake":
+                high = max(row[3] for row in rows)
+                if rows[0][3] < high / 2 or min(row[3] for row in rows) >= high / 2:
+                    raise InputError(f"{path}: pd does not start high and fall")
+                edge = next(row[0] for row in rows if row[3] < high / 2)
+                since = [row[0] - edge for row in rows]
+            else:
+                since = [row[3] for row in rows]
+            events[corner][bench] = ([t * 1e6 for t in since], [row[1] * 1e6 for row in rows])
+    return events
+
+
+def settling_us(since, current):
+    """Last time after the event outside 1% of the final current."""
+    final = current[-1]
+    outside = [t for t, i in zip(since, current) if t > 0 and abs(i - final) > 0.01 * abs(final)]
+    return max(outside, default=0.0)
 
 
 def sweep_corners(sweep, key):
@@ -469,22 +494,23 @@ def spectra(lines, sweep):
 def power_down(lines, label):
     heading(lines, "Power-down")
     lines += [
-        "With pd high every tail, follower source and bias copy is off, the common-gate "
-        "gate is held at vss, and the output and input pins are open. IBIAS may stay on, because it comes "
-        "from a bias generator that other blocks share. It then flows through the sink's replica to vss, while the "
-        "sink gate and its 25 pF filter are held at vss. When pd falls, the filter resistor is bypassed from the "
-        "replica for 7.4 to 9.2 us, timed from pd inside eo_bias by an RC delay and two inverters, so the filter capacitor "
-        "recharges within the wake-up time. The rows pd_supply_current, pd_leakage, wake_up and power_down above hold the mode.",
+        "With pd high every tail, follower source and bias copy is off, the common-gate gate and the sink gate are "
+        "held at vss, and the output and input pins are open. IBIAS may stay on, because it comes from a bias "
+        "generator that other blocks share. The macro runs only while pd is low, IBIAS is present and VDD is up "
+        "(near 1.3 V at tt_1v80_27). A bias detector and a supply check inside eo_bias give the last two conditions, "
+        "and while any of the three is missing every pull-down of the power-down mode holds and both wake-up timers "
+        "are emptied. When all three hold, a source of its own fills the 25 pF sink-gate filter for about 2 us, the "
+        "filter resistor is bypassed from the replica, and the core's power-down line falls along a ramp, so that "
+        "the common-gate device takes over gradually. The bypass opens a few microseconds later.",
         "",
-        "The mode holds only after pd has been high for 10 us or more with IBIAS present, which is the case the wake_up"
-        " row covers. Shorter pd pulses leave the bypass timer short of its threshold (3, 5 and 7 us gave wake-ups of "
-        "103 to 146, 29 to 97 and 4.2 to 43 us over the five corners), and with pd low and the IBIAS pin open the "
-        "output carries up to 281.5 uA out of the pin at tt_1v80_27 (signoff sim of variants of the pd_wake and "
-        "pd_static decks on the schematic at commit b99f7fc). Power-on with pd low and IBIAS arriving after pd falls "
-        "also miss 10 us. Until the mode is mended, pd must stay high through power-on and while IBIAS settles, and for"
-        " at least 10 us before it is released.",
+        "A long power-down, a pd pulse of any length, power-on with pd low and IBIAS arriving after pd falls therefore "
+        "give the same wake-up. The rows wake_up, wake_after_pulse, power_on and bias_late above bound each of them, "
+        "no_bias_leakage bounds the pin currents with pd low and the IBIAS pin open, and pd_supply_current, "
+        "pd_leakage and power_down bound the mode itself. Under a 1 Vpp, 10 MHz input the output sources up to "
+        "about 1.7 uA for a fraction of a microsecond while the common-gate device turns on (row wake_min_current, "
+        "missed against -1 uA).",
         "",
-        f"![Output current after pd falls, {label}](plots/wake_up.png)",
+        f"![Output current after each order of events, {label}](plots/wake_up.png)",
     ]
 
 

@@ -143,21 +143,23 @@ def trim_errors(sweep, path):
     save(figure, path)
 
 
-def wake(waves, label, path):
-    figure, axes = plt.subplots(figsize=SIZE)
-    cycle = plt.rcParams["axes.prop_cycle"].by_key()["color"]
-    for index, (corner, (time, current, pd)) in enumerate(waves.items()):
-        # Time from the falling edge of pd, at half of its swing
-        high = max(pd)
-        edge = next(t for t, level in zip(time, pd) if level < high / 2)
-        axes.plot([(t - edge) * 1e6 for t in time], [i * 1e3 for i in current], "-",
-                  color=cycle[index % len(cycle)], label=corner)
-    axes.axvline(10, color="tab:red", linestyle="--", linewidth=0.8, label="10 us limit")
-    axes.set_xlabel("Time from pd falling (us)")
-    axes.set_ylabel("Output current (mA)")
-    axes.set_title(f"Wake-up at 1.0 V input, extracted core ({label})")
-    axes.grid(True, alpha=0.3)
-    axes.legend()
+def wake(events, label, path):
+    # The corner whose slowest order of events settles last
+    corner = max(events, key=lambda name: max(datasheet.settling_us(*wave) for wave in events[name].values()))
+    figure, grid = plt.subplots(2, 2, figsize=SIZE, sharey=True)
+    for axes, (bench, _, _, title) in zip(grid.flat, datasheet.EVENTS):
+        since, current = events[corner][bench]
+        axes.plot(since, [i * 1e-3 for i in current], "-", color="tab:blue")
+        axes.axvline(10, color="tab:red", linestyle="--", linewidth=0.8, label="10 us limit")
+        axes.set_xlim(-2, 16)
+        axes.set_title(f"{title}, {datasheet.settling_us(since, current):.1f} us to 1%", fontsize=7)
+        axes.grid(True, alpha=0.3)
+    for axes in grid[-1]:
+        axes.set_xlabel("Time from the event (us)", fontsize=7)
+    for axes in grid[:, 0]:
+        axes.set_ylabel("Output current (mA)", fontsize=7)
+    grid[0][0].legend(loc="lower right")
+    figure.suptitle(f"Wake-up at 1.0 V input at {corner}, extracted eo_core and eo_bias ({label})", fontsize=8)
     save(figure, path)
 
 
@@ -177,7 +179,7 @@ def main(argv):
     arguments = parser.parse_args(argv)
     try:
         sweep = datasheet.read_sweep(arguments.root / datasheet.SWEEP)
-        waves = datasheet.read_wake(arguments.root, datasheet.results_table.corners())
+        events = datasheet.read_events(arguments.root, datasheet.results_table.corners())
         label = datasheet.read_label(arguments.root / datasheet.SOURCES[1][2])
     except datasheet.InputError as error:
         print(f"plots: {error}", file=sys.stderr)
@@ -186,7 +188,7 @@ def main(argv):
     folder.mkdir(parents=True, exist_ok=True)
     for name, draw in PLOTS.items():
         draw(sweep, folder / name)
-    wake(waves, label, folder / "wake_up.png")
+    wake(events, label, folder / "wake_up.png")
     return 0
 
 

@@ -1,9 +1,9 @@
-"""Writes build/schematic/elastic_ohm_schematic.toml, the sign-off configuration with eo_core on its schematic.
+"""Writes build/schematic/elastic_ohm_schematic.toml, the sign-off configuration with every block on its schematic.
 
 usage: python3 tools/schematic_config.py
 
-The copy drops the [[cell]] entry that gives eo_core its layout, and the
-planted faults, so that `signoff run build/schematic/elastic_ohm_schematic.toml` judges
+The copy drops the [[cell]] entries that give the drawn blocks their
+layouts, and the planted faults, so that `signoff run build/schematic/elastic_ohm_schematic.toml` judges
 every row on the schematic for the results table beside the extracted run.
 """
 
@@ -26,12 +26,12 @@ def main():
     kept, dropped = [], []
     for table in tables(text):
         header = table.splitlines()[0] if table else ""
-        if header == "[[fault]]" or (header == "[[cell]]" and re.search(r'(?m)^name = "eo_core"$', table)):
+        if header in ("[[fault]]", "[[cell]]"):
             dropped.append(header)
         else:
             kept.append(table)
     if "[[cell]]" not in dropped:
-        sys.exit("schematic_config: signoff/elastic_ohm.toml has no [[cell]] entry for eo_core")
+        sys.exit("schematic_config: signoff/elastic_ohm.toml has no [[cell]] entry with a layout")
     TARGET.parent.mkdir(parents=True, exist_ok=True)
     TARGET.write_text("".join(kept))
     print(f"wrote {TARGET.relative_to(ROOT)} without {len(dropped)} tables")

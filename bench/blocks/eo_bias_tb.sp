@@ -12,7 +12,7 @@ Rbias vdd ibias 10meg noisy=0
 Emid mid 0 vdd 0 0.5 ; load drains at mid-supply
 
 Vpd pd 0 0 ; power-down pin, low
-X1 vdd_bias 0 ibias pb pbf nb nsink pd eo_bias
+X1 vdd_bias 0 ibias pb pbf nb nsink pd pdc eo_bias
 
 * BIAS LINE LOADS
 XLPB mid pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=10 ad=5.8 as=6.96 pd=42.9 ps=51.48 ; 5 pb units
@@ -33,7 +33,7 @@ Vtnb mid tnb 0
 Vsd vg 0 0.5 ; virtual ground level
 Vgate gate 0 0 ; common-gate device held off, so Vsd carries the sink alone
 Vout out 0 0.9
-Xout out vg gate nsink ibias 0 pd eo_output
+Xout out vg gate nsink ibias 0 pdc eo_output
 
 .control
 set num_threads=1
@@ -75,6 +75,7 @@ let f_corner_khz = 1e-3 * f_corner
 set filter_corner_khz = $&f_corner_khz
 
 * START-UP, VDD RAMP OVER 10 US
+option method=gear
 tran 0.2u 500u
 let v_final = v(nsink)[length(v(nsink)) - 1]
 let error = abs(v(nsink) / v_final - 1)
