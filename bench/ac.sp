@@ -4,6 +4,7 @@ ac: output current over the voltage at the vin pin
 
 Vinput vin_drive 0 dc {vin_dc} ac 1
 Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
+.include start.spice
 .csparam bench_vin_dc = {vin_dc}
 
 .include trim_at_corner.spice

@@ -4,6 +4,7 @@ bias_late: output current when IBIAS arrives after pd falls
 
 Vinput vin_drive 0 dc {vin_dc}
 Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
+.include start.spice
 .csparam bench_vin_dc = {vin_dc}
 .csparam bench_vdd = {vdd}
 .csparam bench_ibias = {ibias}

@@ -50,6 +50,7 @@ def deck(title, control, source="dc 1.0", circuit=WHOLE):
         f".include {ROOT / 'bench' / 'fixture.spice'}",
         f"Vinput vin_drive 0 {source}",
         circuit.strip(),
+        f".include {ROOT / 'bench' / 'start.spice'}" if circuit == WHOLE else "",
         ".control",
         "set num_threads=1",
         control.strip(),

@@ -4,6 +4,7 @@ idle: output current at VIN = VREF and its sensitivity to VDD
 
 Vinput vin_drive 0 dc {vref}
 Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
+.include start.spice
 .csparam bench_vref = {vref}
 
 .include trim_at_corner.spice

@@ -4,6 +4,7 @@ loop: loop gain broken at the vgs sense pin of the core
 
 Vinput vin_drive 0 dc {vin_dc}
 Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd vg vgs elastic_ohm_vgs
+.include start_vgs.spice
 .csparam bench_vin_dc = {vin_dc}
 
 * LOOP BREAK

@@ -4,6 +4,7 @@ noise: output current noise at 1 MHz, referred to the input over 0.5 mS
 
 Vinput vin_drive 0 dc {vin_dc} ac 1
 Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
+.include start.spice
 .csparam bench_vin_dc = {vin_dc}
 
 .include trim_at_corner.spice

@@ -7,6 +7,7 @@ pd_static: VDD current and pin leakage in power-down, with IBIAS on
 Vinput vin_drive 0 dc {vin_dc}
 Vpin vdd vdd_pin 0
 Xdut vdd_pin 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
+.include start.spice
 .csparam bench_vin_dc = {vin_dc}
 .csparam bench_vdd = {vdd}
 

@@ -4,6 +4,7 @@ power_on: output current after VDD ramps from zero with pd low
 
 Vinput vin_drive 0 dc {vin_dc}
 Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
+.include start.spice
 .csparam bench_vin_dc = {vin_dc}
 .csparam bench_vdd = {vdd}
 

@@ -4,6 +4,7 @@ recovery: input driven to VDD and to 0 V, then back to 1.0 V
 
 Vinput vin_drive 0 dc {vin_dc} pwl(0 {vin_dc} 1u {vin_dc} 1.01u {vdd} 3u {vdd} 3.01u {vin_dc} 6u {vin_dc} 6.01u 0 8u 0 8.01u {vin_dc} 11u {vin_dc})
 Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
+.include start.spice
 .csparam bench_vin_dc = {vin_dc}
 
 .include trim_at_corner.spice

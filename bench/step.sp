@@ -6,6 +6,7 @@ step: small input step with fast edges, to show that the loop settles
 * badly damped pair shows as ringing on vg and on the output current.
 Vinput vin_drive 0 dc {vin_dc} pwl(0 {vin_dc} 20n {vin_dc} 20.1n {vin_dc + 0.01})
 Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
+.include start.spice
 .csparam bench_vin_dc = {vin_dc}
 
 .include trim_at_corner.spice

@@ -4,6 +4,7 @@ thd: output current harmonics for a sine at the vin pin
 
 Vinput vin_drive 0 dc {vin_dc} sin({vin_dc} {vin_pp / 2} {fin})
 Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
+.include start.spice
 .csparam bench_period = {1 / fin}
 .csparam bench_fin = {fin}
 

@@ -4,6 +4,7 @@ wake_swing: output current during a wake-up with a 10 MHz input
 
 Vinput vin_drive 0 dc {vin_dc} sin({vin_dc} {vin_pp / 2} {fin})
 Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd elastic_ohm
+.include start.spice
 .csparam bench_vin_dc = {vin_dc}
 .csparam bench_vdd = {vdd}
 .csparam bench_period = {1 / fin}

@@ -4,6 +4,7 @@ zvg: virtual-ground impedance at 1 MHz from a current injected into vg
 
 Vinput vin_drive 0 dc {vin_dc}
 Xdut vdd 0 vin vref ibias out trim0 trim1 trim2 trim3 trim4 pd vg vg elastic_ohm_vgs
+.include start_vgs.spice
 Iinject 0 vg dc 0 ac 1
 .csparam bench_vin_dc = {vin_dc}
 

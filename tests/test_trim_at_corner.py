@@ -34,6 +34,9 @@ def run_step(tmp_path, ratio):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     deck = tmp_path / "step.sp"
+    # sign-off runs ngspice in its HSPICE-compatible mode, which the fixture's
+    # expressions need
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\n")
     deck.write_text(DECK.format(bench=BENCH, conductance=0.40625e-3 / ratio))
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
     return done.returncode, done.stdout + done.stderr
