@@ -499,7 +499,7 @@ def power_down(lines, label):
         "generator that other blocks share. The macro runs only while pd is low, IBIAS is present and VDD is up "
         "(near 1.3 V at tt_1v80_27). A bias detector and a supply check inside eo_bias give the last two conditions, "
         "and while any of the three is missing every pull-down of the power-down mode holds and both wake-up timers "
-        "are emptied. When all three hold, a source of its own fills the 25 pF sink-gate filter for about 2 us, the "
+        "are emptied. When all three hold, a source of its own fills the 25 pF sink-gate filter for about 1 us, the "
         "filter resistor is bypassed from the replica, and the core's power-down line falls along a ramp, so that "
         "the common-gate device takes over gradually. The bypass opens a few microseconds later.",
         "",
