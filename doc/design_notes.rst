@@ -34,6 +34,9 @@ Simulator and kit
 * **Trim step in the decks refused parts at the range ends.** Readings passed through shell variables keep six digits, so a ratio of exactly 1.20 read 1.20001 and the deck refused a part that the solver trims. tests/test_trim_at_corner.py runs the step against an ideal macro and found it. The readings now stay vectors, and the range check has the solver's part-per-billion allowance.
 * **``setplot noise1`` failed in the noise bench.** The plot number counts every analysis of the run, so after the trim operating points the noise plot has another name. The bench reads the current plot instead.
 * **CI at 31 minutes.** With the power-down, swing and split benches the clean-clone CI took 31 min 22 s on 8 cores, 28 min of it in the spec check, whose 26 rows ran 13,300 s of single-thread runs. The THD transients (thd and model_thd, 50 runs) and the step bench (15 runs) were 6,500 s of that. They now take 1000 points a period over three periods instead of 2000 over four, and 0.02 ns steps instead of 0.01 ns. Over every corner and mismatch sample, THD moved by 0.0001 dB at most, the model's THD agreement not at all, and the settling time by 0.015 ns at most (the CI run at commit 739a578 against the sign-off run at commit ee2b79f, extracted core). CI then took 17 min 37 s.
+* **CI at 32.7 minutes with eo_bias drawn.** The clean-clone CI at commit 01448f8 took 32 min 44 s, 28.5 min of it in the spec check (13,340 s of single-thread runs). The extracted eo_bias adds 449 equations to every deck (162 transistors against 73 on the schematic, with the fingers and dummies), which made the step bench 27% slower, and the new power-down decks added 2,100 s. The larger share was the operating point: from zero, Newton failed on the whole macro and every deck fell back to gmin stepping, which took 4 s at tt_1v80_27 and up to 14 s at ss_1v62_m40 before each run. The decks now seed Newton with the running levels of the amplifier, the sink gate and the sequencer (bench/start.spice), and the op of the noise and loop decks converges at once at every corner (decks that start in power-down may still step). A seed for pb and pbf at VDD - 0.75 V stopped it at the two hot 1.62 V corners, so those two are left out. CI at commit af2a80f took 21 min 48 s, 17.2 min in the spec check.
+* **ngspice refuses a nodeset expression on a node that does not exist.** A ``{vdd}`` value on a node that the deck does not hold ends the parse with a syntax error, where a plain number only warns. The seeds stand in their own file for each form of the bench circuit, and decks include the one that matches.
+* **Headroom names lost in the extracted bias block.** The op bench left the bias block's switches, MOS capacitors and triode copies out by instance name, and Magic names them X0 to X214, so the headroom row read -0.90 V on a power-down switch. The bench now also leaves devices out by the nets on their gate or channel in the netlist that the run simulates, for both netlists.
 
 Five corners and mismatch
 -------------------------
@@ -104,7 +107,7 @@ The figures are from ``signoff sim`` of the pd_static, pd_wake and pd_entry deck
 Power-down in every order of events
 -----------------------------------
 
-The macro now runs only while pd is low, IBIAS is present and VDD is up. eo_bias makes en from the three conditions, and every pull-down of the power-down mode holds while en is low. When en rises, a fill timer runs for about 2 us while a source of four pn units fills the 25 pF through the bypass, then the bypass joins nsink to nrep, and pdc, the core's power-down line, falls along a ramp. A second timer starts when pdc has passed mid-supply, and the bypass opens when it runs out. Both timers are emptied at once whenever en is low, so every order of events starts from the same state. Figures below are from ``signoff sim`` of the named decks on the schematic at tt_1v80_27 unless a corner is named, run on the working copy while each change was made.
+The macro now runs only while pd is low, IBIAS is present and VDD is up. eo_bias makes en from the three conditions, and every pull-down of the power-down mode holds while en is low. When en rises, a fill timer runs for 1.0 to 1.4 us while a source of four pn units fills the 25 pF through the bypass, then the bypass joins nsink to nrep, and pdc, the core's power-down line, falls along a ramp. A second timer starts when pdc has passed mid-supply, and the bypass opens when it runs out. Both timers are emptied at once whenever en is low, so every order of events starts from the same state. Figures below are from ``signoff sim`` of the named decks on the schematic at tt_1v80_27 unless a corner is named, run on the working copy while each change was made.
 
 * **The output sources 90 uA for 1 ns at release.** With pdc switched like the other power-down lines, stage 3 slewed the common-gate gate up by half a volt in under a nanosecond, and the gate-drain overlap pushed the charge out of the out pin before the channel conducted (pd_wake). pdc now falls along a ramp set by an nb copy into a 3.4 pF MOS capacitor, and the core's gate pull-down lets go gradually.
 * **Bypass spent before the core took over.** With the ramp at 0.27 V/us the bypass timer, then run from en, ran out before pdc reached the release level, and the sink gate recharged through the filter (30 us). The bypass timer now starts from rel, which rises once pdc is below mid-supply.
@@ -125,6 +128,7 @@ The macro now runs only while pd is low, IBIAS is present and VDD is up. eo_bias
   Extrapolated to a flat ramp the push is still about -0.8 uA at tt_1v80_27, so a ramp that meets -1 uA everywhere would need a knee within about 0.1 V of the release level at every corner, and the wake-up would approach 10 us. The row stays in signoff/pending with its best figure.
 * **The detector fault is not caught.** With det tied to "bias present" and the IBIAS pin open, en rises, but the ramp's current comes from nb, which stays at zero without bias, so pdc never falls and the core stays held. no_bias_leakage reads 28.0 nA at worst against 16.4 nA without the fault. The output is held by two means, and the planted fault stays listed as not caught.
 * **Power-on pushes 5 uA out of the pin.** During the VDD ramp the core is released near VDD = 1.3 V, where pdc has only just left the supply, and the output sources up to 5.07 uA for about 0.1 us at tt_1v80_27 (power_on). No row bounds it. A higher supply threshold would stop the macro at ss_1v62_m40.
+* **Overshoot and ringing at the takeover, open.** The waveforms of the sign-off run at commit af2a80f show the output at 1.01 to 1.70 times its settled current as the common-gate device takes over, and a burst of 40 to 90 MHz ringing for 0.2 to 0.5 us at every corner in the bias_late waveforms. The wake-up rows hold. It is W6 in the design review and has not been analysed yet.
 
 Drawn bias block
 ----------------

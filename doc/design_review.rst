@@ -185,7 +185,7 @@ The drawn core and the plan beyond the specification were read a second time: th
      - The feedforward pair drives v2 and v2r (about 0.55 mS fitted at tt_1v80_27). THD at 1 MHz stays set by gm1 / Cm1.
      - Recorded attempt figures in the design notes, and the model's gm_ff fitted at every corner by the model bench.
 
-The power-down mode, the feedforward pair and their benches were read a third time, with variants of the pd decks run on the schematic at the corners. The wideband loop, the headroom under signal and the power-down entry held in every case tried. The power-down exit did not, because it holds only after pd has been high for 10 us or more with IBIAS present. W1 to W5 are open, and the row pd_events in signoff/pending stands for them. Figures come from ``signoff sim`` of deck variants on the schematic at commit b99f7fc, at tt_1v80_27 unless a line names other corners. The deck variants are not part of the project yet.
+The power-down mode, the feedforward pair and their benches were read a third time, with variants of the pd decks run on the schematic at the corners. The wideband loop, the headroom under signal and the power-down entry held in every case tried. The power-down exit held only after pd had been high for 10 us or more with IBIAS present, which gave W1 to W5. The failing cases below come from ``signoff sim`` of deck variants on the schematic at commit b99f7fc, at tt_1v80_27 unless a line names other corners. The fixes are in eo_bias (the design notes, "Power-down in every order of events"), and each case is now a deck and a project row at every corner. Figures in the last column come from the sign-off run at commit af2a80f with eo_core and eo_bias extracted, at vin of 1.0 V unless the row names others.
 
 .. list-table::
    :header-rows: 1
@@ -199,27 +199,32 @@ The power-down mode, the feedforward pair and their benches were read a third ti
    * - W1
      - A pd pulse shorter than about 10 us. The pull-down empties the sink gate within 0.3 us, while the bypass timer's RC, which charges and discharges through the same 2.4 MOhm, stays under its threshold or only just crosses it, so the gate recharges through 1.2 MOhm and 25 pF. Pulses of 3, 5 and 7 us from normal operation give wake-ups of 103 to 146, 29 to 97 and 4.2 to 43 us over the five corners at vin of 1.0 V, and a pulse of 10 us gives 4.2 to 5.5 us, as a long power-down does.
      - breaks the 10 us wake-up
-     - Open. The timer is to be set at once while the macro is off and started when it is told to run.
-     - None in the project yet (pd_events in signoff/pending).
+     - Both timers are emptied at once whenever en is low and run only while it is high, so every pulse starts the same wake-up.
+     - pd_pulse deck, row wake_after_pulse (pulses of 0.1, 0.3, 1 and 3 us, 10 us): 1.82 to 5.88 us over the five corners.
    * - W2
      - Power-on with pd low. The timer starts discharged, so the bypass never fires and I_OUT takes about 170 us to reach 1%.
      - breaks start-up
-     - Open. The same timer, set while the supply is low.
-     - None in the project yet (pd_events).
+     - A supply check holds en low until VDD is near 1.3 V, and the timers follow en.
+     - power_on deck (VDD ramped from zero in 5 us, every node from zero), row power_on (10 us): 0 to 3.67 us (at ff_1v98_85 the output has settled before the ramp ends). The planted fault wake_bypass_removed fails it.
    * - W3
      - pd low with the IBIAS pin open. Only pd holds v3, f2 and f2r low, so the stage-3 mirror's leakage lifts the common-gate gate to 1.76 V and the device joins vin through 2 kOhm to the output: +188.3, -47.0 and -281.5 uA into out at vin of 0.5, 1.0 and 1.5 V.
      - breaks the output in a bias fault
-     - Open. A bias detector in eo_bias, so that the macro stays off while pd is high or the bias is absent.
-     - None in the project yet (pd_events).
+     - A bias detector (a replica copy against a weak pull-up) holds en low without IBIAS. The pdc ramp draws its current from nb as well, so the core stays held even with the detector stuck at "present".
+     - no_bias deck, row no_bias_leakage (1 uA): 0.11 to 17.1 nA. The planted fault detector_present is not caught by it, for the second reason, and stands in signoff/pending.
    * - W4
      - IBIAS arriving some microseconds after pd falls finds the bypass spent, because it is timed from pd alone (about 30 to 200 us to 1% for 5 to 9 us of delay, in the runs of this reading).
      - breaks the wake-up when the bias generator starts with the macro
-     - Open. The timer started by pd low and bias present together.
-     - None in the project yet (pd_events).
+     - The timers run only once the detector sees the bias.
+     - bias_late deck, row bias_late (IBIAS rising over 1 us, 0, 4 and 8 us after pd falls, 10 us from its rise): 3.42 to 6.50 us.
    * - W5
      - The bypass dumps the empty 25 pF onto nrep, which starves every bias copy for about a microsecond. At ff_1v98_85 with a 1 Vpp, 10 MHz input the output reaches -44 uA (sourcing into the ADC) 0.9 us after pd falls, and at vin of 1.5 V it is still 0.66% off at 10 us.
      - margin risk, the ADC driven out of range
-     - Open. The filter capacitor charged from a source that the bias copies do not share.
-     - None in the project yet (pd_events).
+     - A fill source of four pn units into a diode four replicas wide fills the 25 pF before the bypass joins nsink to nrep, and pdc falls along a ramp so that the common-gate device takes over gradually.
+     - wake_swing deck, row wake_min_current (-1 uA), and pd_wake at vin of 0.5, 1.0 and 1.5 V, row wake_up (10 us): wake_up 2.02 to 5.93 us, wake_min_current -1.72 to -2.06 uA. wake_min_current is missed and stands in signoff/pending with seven recorded attempts.
+   * - W6
+     - Found in the waveforms of the sign-off run at commit af2a80f, after the fixes above. While the common-gate device takes over, the output overshoots to 1.01 to 1.70 times its settled current (902 uA at vin of 0.5 V, ff_1v98_85), and it rings at 40 to 90 MHz for 0.2 to 0.5 us before it settles, at every corner in the bias_late waveforms (pd_wake writes too few points to show it).
+     - margin risk, the ADC driven over its 0.7 mA range during the wake-up
+     - Open, not analysed yet. The wake-up rows still hold, because the ringing ends microseconds before 1% is reached.
+     - The waveforms that pd_wake, pd_pulse and bias_late write (plotted in the datasheet); no row bounds the overshoot yet.
 
-The same reading found that the recovery deck integrates with the trapezoidal method, which rings from step to step at ff_1v98_85. The recovery row reads 40.4 ns there on the extracted core in the sign-off run at commit ee2b79f against about 10 ns at the other corners, and the design is not at fault. The deck is to move to gear integration with the other transient decks.
+The same reading found that the recovery deck integrated with the trapezoidal method, which rang from step to step at ff_1v98_85 (40.4 ns there on the extracted core in the sign-off run at commit ee2b79f, against about 10 ns at the other corners). Every transient deck and command bench now integrates with gear, and recovery reads 29.1 ns at ff_1v98_85 and 10.2 to 10.7 ns at the other corners in the sign-off run at commit af2a80f.

@@ -507,7 +507,7 @@ def power_down(lines, label):
         "give the same wake-up. The rows wake_up, wake_after_pulse, power_on and bias_late above bound each of them, "
         "no_bias_leakage bounds the pin currents with pd low and the IBIAS pin open, and pd_supply_current, "
         "pd_leakage and power_down bound the mode itself. Under a 1 Vpp, 10 MHz input the output sources up to "
-        "about 1.7 uA for a fraction of a microsecond while the common-gate device turns on (row wake_min_current, "
+        "about 2 uA for a fraction of a microsecond while the common-gate device turns on (row wake_min_current, "
         "missed against -1 uA).",
         "",
         f"![Output current after each order of events, {label}](plots/wake_up.png)",

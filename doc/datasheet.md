@@ -50,7 +50,7 @@ Every row is measured at the corners below, unless it names its own. Resistors a
 
 ## Results
 
-Each cell gives the worst figure of the row at the corner, with every block on its schematic (sch) from signoff run at commit a065a27, and with eo_core extracted and eo_bias and eo_rin on their schematics (ext) from signoff run at commit ee2b79f. A model row gives the model's own prediction (model, sch or ext) or its difference from the transistors of that run (model vs sch or ext).
+Each cell gives the worst figure of the row at the corner, with every block on its schematic (sch) from signoff run at commit 5704adb, and with eo_core extracted and eo_bias and eo_rin on their schematics (ext) from signoff run at commit af2a80f. A model row gives the model's own prediction (model, sch or ext) or its difference from the transistors of that run (model vs sch or ext).
 
 The status takes every figure shown in the row. For a missed row, best is the tightest limit the row would meet, its worst figure over every corner and both runs. A figure measured at no corner, such as the area, is shown at every corner.
 
@@ -58,39 +58,44 @@ The status takes every figure shown in the row. For a missed row, best is the ti
 |---|---|---|---|---|---|---|---|---|
 | function_typical | 0.49 to 0.51 | mS | 0.4997 (sch) / 0.4997 (ext) | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | met |
 | function | 0.49 to 0.51 | mS | 0.4997 (sch) / 0.4997 (ext) | 0.5005 (sch) / 0.5005 (ext) | 0.4998 (sch) / 0.4998 (ext) | 0.4976 (sch) / 0.4976 (ext) | 0.5006 (sch) / 0.5006 (ext) | met |
-| noise | <= 30 | nV/rtHz | 21.7 (sch) / 21.74 (ext) | 18.46 (sch) / 18.56 (ext) | 24.56 (sch) / 24.57 (ext) | 23.64 (sch) / 23.75 (ext) | 23.52 (sch) / 23.51 (ext) | met |
-| thd | <= -60 | dB | -71.68 (sch) / -71.2 (ext) | -72.9 (sch) / -72.31 (ext) | -71 (sch) / -70.58 (ext) | -68.83 (sch) / -68.28 (ext) | -68.62 (sch) / -68.29 (ext) | met |
-| bandwidth | >= 50 | MHz | 727.3 (sch) / 617.9 (ext) | 798 (sch) / 684.9 (ext) | 685 (sch) / 591 (ext) | 636.1 (sch) / 556.1 (ext) | 633.1 (sch) / 548.2 (ext) | met |
-| zvg | <= 4 | Ohm | 1.294 (sch) / 1.358 (ext) | 1.16 (sch) / 1.23 (ext) | 1.351 (sch) / 1.413 (ext) | 1.85 (sch) / 1.953 (ext) | 1.866 (sch) / 1.93 (ext) | met |
-| phase_margin | >= 50 | deg | 65.49 (sch) / 64.12 (ext) | 69.29 (sch) / 68.12 (ext) | 60.44 (sch) / 58.87 (ext) | 65.88 (sch) / 64.71 (ext) | 65.05 (sch) / 63.62 (ext) | met |
-| gm_trimmed | <= 1 | % | 0.2509 (sch) / 0.2558 (ext) | 0.2895 (sch) / 0.7257 (ext) | 0.2585 (sch) / 0.3129 (ext) | 0.5564 (sch) / 0.6282 (ext) | 0.3165 (sch) / 0.6527 (ext) | met |
-| supply_current | <= 1.1 | mA | 0.9509 (sch) / 0.9509 (ext) | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | met |
-| model_noise | <= 1.5 | dB | 0.7597 (model vs sch) / 0.7605 (model vs ext) | 0.7517 (model vs sch) / 0.7482 (model vs ext) | 0.7775 (model vs sch) / 0.7821 (model vs ext) | 0.735 (model vs sch) / 0.7337 (model vs ext) | 0.7403 (model vs sch) / 0.7438 (model vs ext) | met |
-| gm_untrimmed (stretch) | reported | % | 0.2509 (sch) / 0.2558 (ext) | 9.152 (sch) / 9.15 (ext) | 12.88 (sch) / 12.94 (ext) | 14.51 (sch) / 14.51 (ext) | 15.81 (sch) / 15.81 (ext) | reported |
-| thd_10mhz (stretch) | <= -45 | dB | -51.46 (sch) / -50.91 (ext) | -52.68 (sch) / -52.01 (ext) | -50.76 (sch) / -50.29 (ext) | -48.68 (sch) / -48.05 (ext) | -48.43 (sch) / -48.02 (ext) | stretch, met |
-| gm_drift (stretch) | <= 2 | % | 3.184 (sch) / 3.184 (ext) | 3.19 (sch) / 3.19 (ext) | 3.177 (sch) / 3.177 (ext) | 3.19 (sch) / 3.19 (ext) | 3.187 (sch) / 3.187 (ext) | stretch, missed (best 3.19) |
-| gain_margin | >= 10 | dB | 14.7 (sch) / 15.95 (ext) | 14.83 (sch) / 16.38 (ext) | 14.84 (sch) / 15.5 (ext) | 16.32 (sch) / 17.48 (ext) | 16.27 (sch) / 17.08 (ext) | met |
-| step_settling | <= 30 | ns | 3.525 (sch) / 5.595 (ext) | 4.275 (sch) / 3.855 (ext) | 7.035 (sch) / 7.865 (ext) | 3.995 (sch) / 8.075 (ext) | 7.125 (sch) / 8.475 (ext) | met |
-| headroom | >= 0.15 | V | 0.2125 (sch) / 0.2125 (ext) | 0.1538 (sch) / 0.1544 (ext) | 0.1713 (sch) / 0.1692 (ext) | 0.1591 (sch) / 0.1575 (ext) | 0.1603 (sch) / 0.1598 (ext) | met |
-| recovery | <= 1000 | ns | 10.32 (sch) / 10.34 (ext) | 10.29 (sch) / 10.31 (ext) | 47.97 (sch) / 40.38 (ext) | 10.21 (sch) / 10.25 (ext) | 10.28 (sch) / 10.3 (ext) | met |
-| recovery_low | <= 1000 | ns | 10.53 (sch) / 10.52 (ext) | 10.7 (sch) / 10.58 (ext) | 10.33 (sch) / 10.35 (ext) | 10.44 (sch) / 10.47 (ext) | 10.52 (sch) / 10.53 (ext) | met |
+| noise | <= 30 | nV/rtHz | 21.68 (sch) / 21.71 (ext) | 18.46 (sch) / 18.52 (ext) | 24.56 (sch) / 24.58 (ext) | 23.63 (sch) / 23.7 (ext) | 23.51 (sch) / 23.53 (ext) | met |
+| thd | <= -60 | dB | -71.68 (sch) / -71.2 (ext) | -72.9 (sch) / -72.36 (ext) | -71 (sch) / -70.56 (ext) | -68.83 (sch) / -68.31 (ext) | -68.62 (sch) / -68.27 (ext) | met |
+| bandwidth | >= 50 | MHz | 727.2 (sch) / 617.7 (ext) | 798 (sch) / 686 (ext) | 685 (sch) / 590.5 (ext) | 636 (sch) / 556.5 (ext) | 633.1 (sch) / 547.5 (ext) | met |
+| zvg | <= 4 | Ohm | 1.291 (sch) / 1.355 (ext) | 1.16 (sch) / 1.222 (ext) | 1.351 (sch) / 1.418 (ext) | 1.848 (sch) / 1.943 (ext) | 1.866 (sch) / 1.937 (ext) | met |
+| phase_margin | >= 50 | deg | 65.49 (sch) / 64.12 (ext) | 69.29 (sch) / 68.02 (ext) | 60.42 (sch) / 58.91 (ext) | 65.88 (sch) / 64.64 (ext) | 65.05 (sch) / 63.67 (ext) | met |
+| gm_trimmed | <= 1 | % | 0.297 (sch) / 0.3399 (ext) | 0.247 (sch) / 0.6914 (ext) | 0.3335 (sch) / 0.357 (ext) | 0.629 (sch) / 0.6525 (ext) | 0.8225 (sch) / 0.5783 (ext) | met |
+| supply_current | <= 1.1 | mA | 0.9679 (sch) / 0.9679 (ext) | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | met |
+| model_noise | <= 1.5 | dB | 0.7601 (model vs sch) / 0.7602 (model vs ext) | 0.7517 (model vs sch) / 0.7503 (model vs ext) | 0.7777 (model vs sch) / 0.7813 (model vs ext) | 0.7343 (model vs sch) / 0.7331 (model vs ext) | 0.74 (model vs sch) / 0.7422 (model vs ext) | met |
+| gm_untrimmed (stretch) | reported | % | 0.297 (sch) / 0.3399 (ext) | 9.197 (sch) / 9.236 (ext) | 12.81 (sch) / 13.03 (ext) | 14.55 (sch) / 14.59 (ext) | 15.85 (sch) / 15.89 (ext) | reported |
+| thd_10mhz (stretch) | <= -45 | dB | -51.46 (sch) / -50.92 (ext) | -52.68 (sch) / -52.06 (ext) | -50.76 (sch) / -50.27 (ext) | -48.68 (sch) / -48.08 (ext) | -48.43 (sch) / -48 (ext) | stretch, met |
+| gm_drift (stretch) | <= 2 | % | 3.153 (sch) / 3.153 (ext) | 3.216 (sch) / 3.212 (ext) | 3.169 (sch) / 3.166 (ext) | 3.216 (sch) / 3.212 (ext) | 3.186 (sch) / 3.221 (ext) | stretch, missed (best 3.221) |
+| gain_margin | >= 10 | dB | 14.7 (sch) / 15.95 (ext) | 14.83 (sch) / 16.36 (ext) | 14.84 (sch) / 15.51 (ext) | 16.32 (sch) / 17.46 (ext) | 16.28 (sch) / 17.1 (ext) | met |
+| step_settling | <= 30 | ns | 3.53 (sch) / 5.59 (ext) | 4.27 (sch) / 3.83 (ext) | 7.03 (sch) / 7.87 (ext) | 3.99 (sch) / 8.11 (ext) | 7.13 (sch) / 8.47 (ext) | met |
+| headroom | >= 0.15 | V | 0.2125 (sch) / 0.2125 (ext) | 0.1538 (sch) / 0.1531 (ext) | 0.1713 (sch) / 0.1691 (ext) | 0.1591 (sch) / 0.1572 (ext) | 0.1603 (sch) / 0.1598 (ext) | met |
+| recovery | <= 1000 | ns | 10.3 (sch) / 10.28 (ext) | 10.32 (sch) / 10.32 (ext) | 28.81 (sch) / 29.12 (ext) | 10.21 (sch) / 10.22 (ext) | 10.29 (sch) / 10.29 (ext) | met |
+| recovery_low | <= 1000 | ns | 10.57 (sch) / 10.56 (ext) | 10.8 (sch) / 10.73 (ext) | 10.36 (sch) / 10.37 (ext) | 10.48 (sch) / 10.5 (ext) | 10.56 (sch) / 10.56 (ext) | met |
 | idle_current | 0.665 to 0.735 | mA | 0.716 (sch) / 0.713 (ext) | 0.7129 (sch) / 0.6909 (ext) | 0.719 (sch) / 0.7177 (ext) | 0.7143 (sch) / 0.7103 (ext) | 0.7139 (sch) / 0.7121 (ext) | met |
-| model_noise_level | <= 30 | nV/rtHz | 19.88 (model, sch) / 19.92 (model, ext) | 16.93 (model, sch) / 17.03 (model, ext) | 22.46 (model, sch) / 22.45 (model, ext) | 21.72 (model, sch) / 21.83 (model, ext) | 21.6 (model, sch) / 21.58 (model, ext) | met |
-| model_zvg_agreement (stretch) | reported | dB | 0.0075 (model vs sch) / 0.0047 (model vs ext) | 0.0061 (model vs sch) / 0.0026 (model vs ext) | 0.0108 (model vs sch) / 0.0097 (model vs ext) | 0.0102 (model vs sch) / 0.0067 (model vs ext) | 0.0109 (model vs sch) / 0.0086 (model vs ext) | reported |
-| model_thd_agreement (stretch) | reported | dB | 2.079 (model vs sch) / 2.144 (model vs ext) | 1.981 (model vs sch) / 2.025 (model vs ext) | 2.269 (model vs sch) / 2.341 (model vs ext) | 1.693 (model vs sch) / 1.742 (model vs ext) | 1.729 (model vs sch) / 1.807 (model vs ext) | reported |
-| model_thd_10mhz_agreement (stretch) | reported | dB | 2.394 (model vs sch) / 2.48 (model vs ext) | 2.348 (model vs sch) / 2.408 (model vs ext) | 2.498 (model vs sch) / 2.588 (model vs ext) | 2.068 (model vs sch) / 2.138 (model vs ext) | 2.088 (model vs sch) / 2.191 (model vs ext) | reported |
-| thd_mismatch | <= -60 | dB | not a corner of this row | not a corner of this row | not a corner of this row | -67.88 (sch) / -67.4 (ext) | not a corner of this row | met |
-| phase_margin_mismatch | >= 50 | deg | not a corner of this row | not a corner of this row | 59.1 (sch) / 57.48 (ext) | not a corner of this row | not a corner of this row | met |
-| gain_margin_mismatch | >= 10 | dB | not a corner of this row | not a corner of this row | 14.31 (sch) / 14.66 (ext) | not a corner of this row | not a corner of this row | met |
-| swing_headroom | >= 0.15 | V | 0.2592 (sch) / 0.2592 (ext) | 0.1724 (sch) / 0.1706 (ext) | 0.2477 (sch) / 0.2475 (ext) | 0.1592 (sch) / 0.1576 (ext) | 0.2301 (sch) / 0.2316 (ext) | met |
-| stage3_split (stretch) | <= 5 | % | not a corner of this row | 22.8 (sch) / 23.11 (ext) | not a corner of this row | not a corner of this row | 4.236 (sch) / 4.405 (ext) | stretch, missed (best 23.11) |
-| pd_supply_current | <= 10000 | nA | 16.69 (sch) / 17.52 (ext) | 0.04845 (sch) / 0.5665 (ext) | 3810 (sch) / 3967 (ext) | 62.32 (sch) / 60.46 (ext) | 3237 (sch) / 3370 (ext) | met |
-| pd_supply_current_typical | <= 1000 | nA | 16.69 (sch) / 17.52 (ext) | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | met |
-| pd_leakage | <= 1000 | nA | 0.5459 (sch) / 0.8429 (ext) | 0.01904 (sch) / 0.3161 (ext) | 19.18 (sch) / 19.98 (ext) | 6.652 (sch) / 6.787 (ext) | 19.2 (sch) / 20 (ext) | met |
-| wake_up | <= 10 | us | 4.57 (sch) / 4.62 (ext) | 5.563 (sch) / 5.586 (ext) | 4.2 (sch) / 4.191 (ext) | 5.231 (sch) / 5.255 (ext) | 5.142 (sch) / 5.178 (ext) | met |
-| power_down | <= 1 | us | 0.008169 (sch) / 0.008745 (ext) | 0.009235 (sch) / 0.01001 (ext) | 0.007419 (sch) / 0.008163 (ext) | 0.01097 (sch) / 0.01138 (ext) | 0.008977 (sch) / 0.009483 (ext) | met |
+| model_noise_level | <= 30 | nV/rtHz | 19.88 (model, sch) / 19.91 (model, ext) | 16.93 (model, sch) / 16.99 (model, ext) | 22.45 (model, sch) / 22.46 (model, ext) | 21.72 (model, sch) / 21.79 (model, ext) | 21.6 (model, sch) / 21.61 (model, ext) | met |
+| model_zvg_agreement (stretch) | reported | dB | 0.0075 (model vs sch) / 0.0046 (model vs ext) | 0.0061 (model vs sch) / 0.0027 (model vs ext) | 0.0108 (model vs sch) / 0.0095 (model vs ext) | 0.0101 (model vs sch) / 0.0066 (model vs ext) | 0.0109 (model vs sch) / 0.0086 (model vs ext) | reported |
+| model_thd_agreement (stretch) | reported | dB | 2.082 (model vs sch) / 2.144 (model vs ext) | 1.982 (model vs sch) / 2.035 (model vs ext) | 2.269 (model vs sch) / 2.332 (model vs ext) | 1.694 (model vs sch) / 1.747 (model vs ext) | 1.73 (model vs sch) / 1.8 (model vs ext) | reported |
+| model_thd_10mhz_agreement (stretch) | reported | dB | 2.394 (model vs sch) / 2.478 (model vs ext) | 2.348 (model vs sch) / 2.419 (model vs ext) | 2.499 (model vs sch) / 2.579 (model vs ext) | 2.069 (model vs sch) / 2.143 (model vs ext) | 2.088 (model vs sch) / 2.183 (model vs ext) | reported |
+| thd_mismatch | <= -60 | dB | not a corner of this row | not a corner of this row | not a corner of this row | -68.15 (sch) / -67.55 (ext) | not a corner of this row | met |
+| phase_margin_mismatch | >= 50 | deg | not a corner of this row | not a corner of this row | 59.1 (sch) / 57.93 (ext) | not a corner of this row | not a corner of this row | met |
+| gain_margin_mismatch | >= 10 | dB | not a corner of this row | not a corner of this row | 14.3 (sch) / 14.92 (ext) | not a corner of this row | not a corner of this row | met |
+| swing_headroom | >= 0.15 | V | 0.2592 (sch) / 0.2592 (ext) | 0.1723 (sch) / 0.1703 (ext) | 0.2477 (sch) / 0.2475 (ext) | 0.1592 (sch) / 0.1573 (ext) | 0.2301 (sch) / 0.2319 (ext) | met |
+| stage3_split (stretch) | <= 5 | % | not a corner of this row | 22.83 (sch) / 23.14 (ext) | not a corner of this row | not a corner of this row | 4.239 (sch) / 4.434 (ext) | stretch, missed (best 23.14) |
+| pd_supply_current | <= 10000 | nA | 17.86 (sch) / 18.72 (ext) | 0.0801 (sch) / 0.6185 (ext) | 4007 (sch) / 4164 (ext) | 65.9 (sch) / 64.06 (ext) | 3347 (sch) / 3480 (ext) | met |
+| pd_supply_current_typical | <= 1000 | nA | 17.86 (sch) / 18.72 (ext) | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | met |
+| pd_leakage | <= 1000 | nA | 0.5454 (sch) / 0.8425 (ext) | 0.01904 (sch) / 0.3161 (ext) | 19.15 (sch) / 19.95 (ext) | 6.644 (sch) / 6.78 (ext) | 19.16 (sch) / 19.96 (ext) | met |
+| wake_up | <= 10 | us | 4.612 (sch) / 4.724 (ext) | 4.521 (sch) / 4.654 (ext) | 5.758 (sch) / 5.927 (ext) | 3.269 (sch) / 3.388 (ext) | 4.015 (sch) / 4.099 (ext) | met |
+| wake_after_pulse | <= 10 | us | 4.592 (sch) / 4.719 (ext) | 2.824 (sch) / 2.964 (ext) | 5.711 (sch) / 5.878 (ext) | 2.476 (sch) / 2.564 (ext) | 4.004 (sch) / 4.136 (ext) | met |
+| power_on | <= 10 | us | 0.8078 (sch) / 0.5655 (ext) | 3.534 (sch) / 3.668 (ext) | 0 (sch) / 0 (ext) | 1.579 (sch) / 1.648 (ext) | 0.08201 (sch) / 0.06485 (ext) | met |
+| bias_late | <= 10 | us | 5.16 (sch) / 5.29 (ext) | 4.086 (sch) / 3.932 (ext) | 6.346 (sch) / 6.498 (ext) | 3.463 (sch) / 3.449 (ext) | 4.445 (sch) / 4.566 (ext) | met |
+| no_bias_leakage | <= 1000 | nA | 0.454 (sch) / 0.7511 (ext) | 0.01881 (sch) / 0.3158 (ext) | 16.41 (sch) / 17.14 (ext) | 5.26 (sch) / 5.431 (ext) | 16.41 (sch) / 17.14 (ext) | met |
+| wake_min_current | >= -1 | uA | -1.653 (sch) / -2.063 (ext) | -1.103 (sch) / -1.724 (ext) | -0.7928 (sch) / -1.792 (ext) | -1.229 (sch) / -2.014 (ext) | -0.743 (sch) / -1.851 (ext) | missed (best -2.063) |
+| power_down | <= 1 | us | 0.0125 (sch) / 0.01437 (ext) | 0.01612 (sch) / 0.01902 (ext) | 0.01066 (sch) / 0.0121 (ext) | 0.01715 (sch) / 0.01918 (ext) | 0.01329 (sch) / 0.01505 (ext) | met |
 
-The core's own rows, on its extracted layout (ext), from signoff run at commit ee2b79f:
+The core's own rows, on its extracted layout (ext), from signoff run at commit af2a80f:
 
 | Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -132,53 +137,58 @@ The core's own rows, on its extracted layout (ext), from signoff run at commit e
 | pd_supply_current | VDD pin current with pd high and IBIAS on, 1.0 V input |
 | pd_supply_current_typical | VDD pin current with pd high and IBIAS on, 1.0 V input, typical corner |
 | pd_leakage | Larger of the current into out (held at 0.9 V) and out of vin, with pd high |
-| wake_up | From pd falling to the output current within 1% of its settled value, 1.0 V input |
+| wake_up | From pd falling after a long power-down to the output current within 1% of its settled value, at inputs of 0.5, 1.0 and 1.5 V |
+| wake_after_pulse | From the end of a pd pulse of 0.1, 0.3, 1 or 3 us to the output current within 1% of its settled value, 1.0 V input |
+| power_on | From the end of a 5 us VDD ramp from zero, pd low, to the output current within 1% of its settled value, 1.0 V input |
+| bias_late | From IBIAS starting its 1 us rise, 0, 4 or 8 us after pd falls, to the output current within 1% of its settled value, 1.0 V input |
+| no_bias_leakage | Larger of the current into out (held at 0.9 V) and out of vin, with pd low and the IBIAS pin open |
+| wake_min_current | Lowest output current from pd falling to 14 us after, with a 1.0 Vpp, 10 MHz sine centred on 1.0 V (a negative current leaves the out pin) |
 | power_down | From pd rising to the output current under 1 uA, 1.0 V input |
 | core_phase_margin | Loop phase margin of the extracted core alone, broken at its vgs pin, with a 2 kOhm input resistor and bias from the bench, at inputs of 0.5, 1.0 and 1.5 V |
 | core_area | Area of the drawn core, reported and not bound |
 
 ## Power-down
 
-With pd high every tail, follower source and bias copy is off, the common-gate gate is held at vss, and the output and input pins are open. IBIAS may stay on, because it comes from a bias generator that other blocks share. It then flows through the sink's replica to vss, while the sink gate and its 25 pF filter are held at vss. When pd falls, the filter resistor is bypassed from the replica for 7.4 to 9.2 us, timed from pd inside eo_bias by an RC delay and two inverters, so the filter capacitor recharges within the wake-up time. The rows pd_supply_current, pd_leakage, wake_up and power_down above hold the mode.
+With pd high every tail, follower source and bias copy is off, the common-gate gate and the sink gate are held at vss, and the output and input pins are open. IBIAS may stay on, because it comes from a bias generator that other blocks share. The macro runs only while pd is low, IBIAS is present and VDD is up (near 1.3 V at tt_1v80_27). A bias detector and a supply check inside eo_bias give the last two conditions, and while any of the three is missing every pull-down of the power-down mode holds and both wake-up timers are emptied. When all three hold, a source of its own fills the 25 pF sink-gate filter for about 1 us, the filter resistor is bypassed from the replica, and the core's power-down line falls along a ramp, so that the common-gate device takes over gradually. The bypass opens a few microseconds later.
 
-The mode holds only after pd has been high for 10 us or more with IBIAS present, which is the case the wake_up row covers. Shorter pd pulses leave the bypass timer short of its threshold (3, 5 and 7 us gave wake-ups of 103 to 146, 29 to 97 and 4.2 to 43 us over the five corners), and with pd low and the IBIAS pin open the output carries up to 281.5 uA out of the pin at tt_1v80_27 (signoff sim of variants of the pd_wake and pd_static decks on the schematic at commit b99f7fc). Power-on with pd low and IBIAS arriving after pd falls also miss 10 us. Until the mode is mended, pd must stay high through power-on and while IBIAS settles, and for at least 10 us before it is released.
+A long power-down, a pd pulse of any length, power-on with pd low and IBIAS arriving after pd falls therefore give the same wake-up. The rows wake_up, wake_after_pulse, power_on and bias_late above bound each of them, no_bias_leakage bounds the pin currents with pd low and the IBIAS pin open, and pd_supply_current, pd_leakage and power_down bound the mode itself. Under a 1 Vpp, 10 MHz input the output sources up to about 2 uA for a fraction of a microsecond while the common-gate device turns on (row wake_min_current, missed against -1 uA).
 
-![Output current after pd falls, signoff run at commit ee2b79f](plots/wake_up.png)
+![Output current after each order of events, signoff run at commit af2a80f](plots/wake_up.png)
 
 ## Fitted model parameters
 
-Parameters of the error and noise model as fitted at each corner in the extracted run (signoff run at commit ee2b79f), in SI units.
+Parameters of the error and noise model as fitted at each corner in the extracted run (signoff run at commit af2a80f), in SI units.
 
 | Parameter | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh |
 |---|---|---|---|---|---|---|
 | celsius | C | 27 | -40 | 85 | 85 | 85 |
 | code |  | 15 | 23 | 6 | 28 | 30 |
-| unit_ratio |  | 1 | 1.098 | 0.8877 | 1.166 | 1.185 |
-| switch_loss | fraction | 0.002811 | 0.003271 | 0.002767 | 0.004371 | 0.00317 |
+| unit_ratio |  | 1 | 1.098 | 0.8876 | 1.166 | 1.184 |
+| switch_loss | fraction | 0.002668 | 0.003274 | 0.003098 | 0.005673 | 0.004606 |
 | r_in | Ohm | 2001 | 1998 | 2001 | 2009 | 1997 |
 | u0 | V | 0.4992 | 0.4992 | 0.4991 | 0.4992 | 0.4992 |
 | i0 | A | 0.0004543 | 0.00045 | 0.0004581 | 0.0004539 | 0.0004544 |
 | g_vg | S | 0.01129 | 0.01337 | 0.009816 | 0.01003 | 0.009748 |
-| c_vg | F | 5.003e-13 | 4.423e-13 | 4.25e-13 | 5.171e-13 | 5.297e-13 |
-| loop_dc | V/V | 6767 | 6707 | 4967 | 5205 | 3480 |
-| gm1 | S | 0.0002489 | 0.00023 | 0.000277 | 0.0001968 | 0.0002043 |
-| gm2 | S | 0.0002404 | 0.0002845 | 0.0001894 | 0.0002019 | 0.0002032 |
-| gm3 | S | 0.004264 | 0.004437 | 0.003922 | 0.003536 | 0.003433 |
-| gm_ff | S | 0.000545 | 0.0005343 | 0.0005712 | 0.0004459 | 0.0004552 |
-| c_load | F | 4.742e-13 | 3.954e-13 | 5.606e-13 | 6.134e-13 | 5.955e-13 |
-| f_parasitic | Hz | 1.309e+09 | 1.622e+09 | 1.027e+09 | 829521689 | 827369036 |
-| f_mirror | Hz | 59578469 | 53830882 | 64987458 | 48300544 | 49822899 |
-| follower | V/V | 0.8225 | 0.8301 | 0.8165 | 0.8144 | 0.8163 |
+| c_vg | F | 4.998e-13 | 4.451e-13 | 4.234e-13 | 5.181e-13 | 5.278e-13 |
+| loop_dc | V/V | 6767 | 6713 | 4966 | 5204 | 3482 |
+| gm1 | S | 0.0002489 | 0.0002316 | 0.0002761 | 0.0001977 | 0.0002035 |
+| gm2 | S | 0.0002406 | 0.0002849 | 0.0001895 | 0.0002023 | 0.0002031 |
+| gm3 | S | 0.004264 | 0.00445 | 0.003914 | 0.003544 | 0.003425 |
+| gm_ff | S | 0.0005449 | 0.000538 | 0.0005692 | 0.0004479 | 0.0004535 |
+| c_load | F | 4.741e-13 | 3.976e-13 | 5.59e-13 | 6.154e-13 | 5.939e-13 |
+| f_parasitic | Hz | 1.309e+09 | 1.617e+09 | 1.028e+09 | 828611734 | 827707909 |
+| f_mirror | Hz | 59595751 | 54109881 | 64778133 | 48471414 | 49658521 |
+| follower | V/V | 0.8226 | 0.8301 | 0.8165 | 0.8144 | 0.8163 |
 | sink_gm | S | 9.285e-05 | 0.000106 | 8.392e-05 | 8.24e-05 | 8.367e-05 |
 | sink_gmb | S | 1.48e-05 | 1.667e-05 | 1.359e-05 | 1.307e-05 | 1.32e-05 |
 | sink_gds | S | 1.529e-06 | 1.759e-06 | 1.375e-06 | 1.575e-06 | 1.632e-06 |
 | sink_thermal | A2/Hz | 2.356e-24 | 1.9e-24 | 2.686e-24 | 2.643e-24 | 2.665e-24 |
 | sink_flicker | A2 | 1.122e-19 | 1.127e-19 | 1.113e-19 | 1.108e-19 | 1.108e-19 |
-| nsink_low | V2/Hz | 2.629e-14 | 2.169e-14 | 2.9e-14 | 3.548e-14 | 3.746e-14 |
-| nsink_corner | Hz | 4380 | 4060 | 4836 | 3885 | 3655 |
-| nsink_floor | V2/Hz | 2.04e-20 | 1.343e-20 | 2.862e-20 | 3.121e-20 | 3.348e-20 |
-| amplifier_thermal | V2/Hz | 1.82e-16 | 1.36e-16 | 2.204e-16 | 2.527e-16 | 2.421e-16 |
-| amplifier_flicker | V2 | 6.345e-12 | 5.113e-12 | 6.987e-12 | 7.037e-12 | 7.04e-12 |
+| nsink_low | V2/Hz | 2.644e-14 | 2.182e-14 | 2.916e-14 | 3.567e-14 | 3.766e-14 |
+| nsink_corner | Hz | 4320 | 4003 | 4770 | 3832 | 3605 |
+| nsink_floor | V2/Hz | 1.993e-20 | 1.305e-20 | 2.8e-20 | 3.055e-20 | 3.294e-20 |
+| amplifier_thermal | V2/Hz | 1.82e-16 | 1.347e-16 | 2.214e-16 | 2.512e-16 | 2.432e-16 |
+| amplifier_flicker | V2 | 6.345e-12 | 5.115e-12 | 6.985e-12 | 7.042e-12 | 7.038e-12 |
 
 ## THD over frequency
 
