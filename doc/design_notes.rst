@@ -128,7 +128,7 @@ The macro now runs only while pd is low, IBIAS is present and VDD is up. eo_bias
   Extrapolated to a flat ramp the push is still about -0.8 uA at tt_1v80_27, so a ramp that meets -1 uA everywhere would need a knee within about 0.1 V of the release level at every corner, and the wake-up would approach 10 us. The row stays in signoff/pending with its best figure.
 * **The detector fault is not caught.** With det tied to "bias present" and the IBIAS pin open, en rises, but the ramp's current comes from nb, which stays at zero without bias, so pdc never falls and the core stays held. no_bias_leakage reads 28.0 nA at worst against 16.4 nA without the fault. The output is held by two means, and the planted fault stays listed as not caught.
 * **Power-on pushes 5 uA out of the pin.** During the VDD ramp the core is released near VDD = 1.3 V, where pdc has only just left the supply, and the output sources up to 5.07 uA for about 0.1 us at tt_1v80_27 (power_on). No row bounds it. A higher supply threshold would stop the macro at ss_1v62_m40.
-* **Overshoot and ringing at the takeover, open.** The waveforms of the sign-off run at commit af2a80f show the output at 1.01 to 1.70 times its settled current as the common-gate device takes over, and a burst of 40 to 90 MHz ringing for 0.2 to 0.5 us at every corner in the bias_late waveforms. The wake-up rows hold. It is W6 in the design review and has not been analysed yet.
+* **Overshoot and ringing at the takeover, open.** The waveforms of the sign-off run at commit af2a80f show the output at 1.01 to 1.70 times its settled current as the common-gate device takes over, and a burst of 40 to 90 MHz ringing for 0.2 to 0.5 us at every corner in the bias_late waveforms. The wake-up rows hold. v1 and v2 sit at vss until the common-gate device conducts, because the loop is open while pdc holds the gate, and the amplifier comes out of saturation through its Miller capacitors with vg swinging from 0.24 to 0.77 V (bias_late at ff_1v98_85 rerun with the inner nodes saved). It is W6 in the design review and stays open.
 
 Drawn bias block
 ----------------

@@ -224,7 +224,7 @@ The power-down mode, the feedforward pair and their benches were read a third ti
    * - W6
      - Found in the waveforms of the sign-off run at commit af2a80f, after the fixes above. While the common-gate device takes over, the output overshoots to 1.01 to 1.70 times its settled current (902 uA at vin of 0.5 V, ff_1v98_85), and it rings at 40 to 90 MHz for 0.2 to 0.5 us before it settles, at every corner in the bias_late waveforms (pd_wake writes too few points to show it).
      - margin risk, the ADC driven over its 0.7 mA range during the wake-up
-     - Open, not analysed yet. The wake-up rows still hold, because the ringing ends microseconds before 1% is reached.
+     - Open. In the bias_late run at ff_1v98_85 and delay 0, v1 and v2 sit at vss until the common-gate device conducts, because the loop is open while pdc holds the gate. The amplifier then comes out of saturation through its Miller capacitors, and vg swings from 0.24 to 0.77 V at about 90 MHz for 0.2 us (signoff sim of that run with the inner nodes saved). The small-signal margin at that corner is 59 degrees, so this is a large-signal recovery; holding v1 and v2 near their running levels while the gate is held is the fix to try. The wake-up rows still hold, because the ringing ends microseconds before 1% is reached.
      - The waveforms that pd_wake, pd_pulse and bias_late write (plotted in the datasheet); no row bounds the overshoot yet.
 
 The same reading found that the recovery deck integrated with the trapezoidal method, which rang from step to step at ff_1v98_85 (40.4 ns there on the extracted core in the sign-off run at commit ee2b79f, against about 10 ns at the other corners). Every transient deck and command bench now integrates with gear, and recovery reads 29.1 ns at ff_1v98_85 and 10.2 to 10.7 ns at the other corners in the sign-off run at commit af2a80f.
