@@ -1,11 +1,13 @@
 """Smallest VDS - VDSAT over the transistors of an ngspice 'show m' listing.
 
 Devices that work in triode on purpose (switches, MOS capacitors) are named
-on the command line with the reason, and are listed but not judged. In a
-drawn block the names are the extractor's, so such devices are named there by
-their connections in the netlist that the run simulates: a net on their gate,
-or on their drain or source (the extractor orders those two as it finds them). A device whose drain is tied to its source with no
-current (a layout dummy) is not judged either, and the listing counts them.
+on the command line with the reason, and are listed but not judged, either
+by instance name or by their connections in the netlist that the run
+simulates: a net on their gate, or on their drain or source (an extractor
+orders those two as it finds them). The second holds for a drawn block,
+whose devices carry the extractor's names. A device whose drain is tied to
+its source with no current (a layout dummy) is not judged either, and the
+listing counts them.
 """
 
 import argparse

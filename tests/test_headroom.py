@@ -103,22 +103,26 @@ X7 vg vg vg vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
 EXTRACTED = LISTING.replace("m.xd.xrin.xsw4.msky1", "m.xd.xrin.x4.msky1")
 
 
-def test_exclude_by_channel_net(tmp_path, capsys):
+@pytest.fixture
+def extracted(tmp_path):
     listing, cells = tmp_path / "op.txt", tmp_path / "cells.spice"
     listing.write_text(EXTRACTED)
     cells.write_text(CELLS)
-    assert headroom.main([str(listing), "--netlist", str(cells),
+    return str(listing), str(cells)
+
+
+def test_exclude_by_channel_net(extracted, capsys):
+    listing, cells = extracted
+    assert headroom.main([listing, "--netlist", cells,
                           "--exclude-by", "xd.xrin:rin:channel:vg=trim switches"]) == 0
     out = capsys.readouterr().out
     assert "not judged, 2 devices by xd.xrin:rin:channel:vg: trim switches" in out
     assert out.strip().endswith("headroom_v = 0.1800")
 
 
-def test_exclude_by_gate_net(tmp_path, capsys):
-    listing, cells = tmp_path / "op.txt", tmp_path / "cells.spice"
-    listing.write_text(EXTRACTED)
-    cells.write_text(CELLS)
-    assert headroom.main([str(listing), "--netlist", str(cells),
+def test_exclude_by_gate_net(extracted, capsys):
+    listing, cells = extracted
+    assert headroom.main([listing, "--netlist", cells,
                           "--exclude-by", "xd.xrin:rin:gate:trim4=trim switches"]) == 0
     assert capsys.readouterr().out.strip().endswith("headroom_v = 0.1800")
 
@@ -129,24 +133,20 @@ def test_exclude_by_gate_net(tmp_path, capsys):
     ("xd.xrin:rin:vg=x", "is not PREFIX:CELL:TERMINAL:NETS"),
     ("xd.xrin:absent:gate:vg=x", "no subcircuit absent"),
 ])
-def test_exclude_by_refuses_a_rule_it_cannot_apply(tmp_path, capsys, rule, message):
-    listing, cells = tmp_path / "op.txt", tmp_path / "cells.spice"
-    listing.write_text(EXTRACTED)
-    cells.write_text(CELLS)
-    assert headroom.main([str(listing), "--netlist", str(cells), "--exclude-by", rule]) == 1
+def test_exclude_by_refuses_a_rule_it_cannot_apply(extracted, capsys, rule, message):
+    listing, cells = extracted
+    assert headroom.main([listing, "--netlist", cells, "--exclude-by", rule]) == 1
     assert message in capsys.readouterr().err
 
 
-def test_exclude_by_needs_the_netlist(tmp_path):
-    listing = tmp_path / "op.txt"
-    listing.write_text(EXTRACTED)
+def test_exclude_by_needs_the_netlist(extracted):
+    listing, _ = extracted
     with pytest.raises(SystemExit):
-        headroom.main([str(listing), "--exclude-by", "xd.xrin:rin:gate:trim4=trim switches"])
+        headroom.main([listing, "--exclude-by", "xd.xrin:rin:gate:trim4=trim switches"])
 
 
-def test_missing_netlist_fails(tmp_path, capsys):
-    listing = tmp_path / "op.txt"
-    listing.write_text(EXTRACTED)
-    assert headroom.main([str(listing), "--netlist", str(tmp_path / "absent.spice"),
+def test_missing_netlist_fails(extracted, tmp_path, capsys):
+    listing, _ = extracted
+    assert headroom.main([listing, "--netlist", str(tmp_path / "absent.spice"),
                           "--exclude-by", "xd.xrin:rin:gate:trim4=trim switches"]) == 1
     assert "cannot read" in capsys.readouterr().err
