@@ -13,7 +13,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 # The command benches call python3, so the environment goes first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: sim pex blocks check test signoff pending crossings results layout layout-png model datasheet sweep plots
+.PHONY: sim pex blocks check test signoff drift pending crossings results layout layout-png model datasheet sweep plots
 
 # PYTHON ENVIRONMENT
 $(VENV)/ready: requirements.txt pyproject.toml
@@ -62,23 +62,26 @@ datasheet: plots
 	$(PYTHON) tools/datasheet.py
 
 # LAYOUT
-# Magic draws the core and the bias block from layout/*.tcl into build/layout.
-layout: $(LAYOUT)/eo_bias.mag
+# Magic draws the core, the bias block and the input resistor from
+# layout/*.tcl into build/layout.
+layout: $(LAYOUT)/eo_rin.mag
 
 # Magic reads a cell from disk when it loads it, so every build starts in an
-# empty folder, and both blocks are drawn in one rule. The bias block's cells
-# are named b_ so that none replaces one of the core's.
-$(LAYOUT)/eo_bias.mag: layout/eo_core.tcl layout/eo_bias.tcl layout/procs.tcl
+# empty folder, and all blocks are drawn in one rule. The cells of the bias
+# block are named b_ and those of the input resistor r_, so that none
+# replaces one of the core's.
+$(LAYOUT)/eo_rin.mag: layout/eo_core.tcl layout/eo_bias.tcl layout/eo_rin.tcl layout/procs.tcl
 	@rm -rf $(LAYOUT) && mkdir -p $(LAYOUT)
-	@cd $(LAYOUT) && for block in eo_core eo_bias; do \
+	@cd $(LAYOUT) && for block in eo_core eo_bias eo_rin; do \
 	  $(MAGIC) $(CURDIR)/layout/$$block.tcl < /dev/null > $$block.log 2>&1; \
-	  grep -q "^layout: done" $$block.log || { tail -20 $$block.log; rm -f eo_core.mag eo_bias.mag; \
+	  grep -q "^layout: done" $$block.log || { tail -20 $$block.log; rm -f eo_core.mag eo_bias.mag eo_rin.mag; \
 	    echo "make layout: Magic stopped on $$block; see $(LAYOUT)/$$block.log" >&2; exit 1; }; \
 	done
 
 layout-png: layout
 	klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT)/eo_core.gds -rd png=doc/eo_core_layout.png
 	klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT)/eo_bias.gds -rd png=doc/eo_bias_layout.png
+	klayout -zz -r tools/layout_png.py -rd gds=$(LAYOUT)/eo_rin.gds -rd png=doc/eo_rin_layout.png
 
 blocks:
 	@mkdir -p build/blocks
@@ -92,7 +95,7 @@ blocks:
 	grep -E '^[a-z0-9_]+ = ' build/blocks/eo_output_lod.log
 
 # CHECKS
-check: test signoff pending
+check: test signoff drift pending
 
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -q tests
@@ -106,6 +109,13 @@ signoff: $(VENV)/ready layout
 	  signoff run $$config || exit 1; \
 	  echo "$$label" > build/labels/$$(basename $$config .toml).txt; \
 	done
+
+# The sign-off library drops the res_xhigh_po body coefficient, so this runs
+# eo_rin's drift on the kit's ngspice library with both of the kit's
+# coefficients, and writes build/drift/drift.json (about 15 s on 8 cores).
+drift: $(VENV)/ready
+	@echo "== drift of eo_rin on the kit's ngspice library"
+	@$(PYTHON) bench/drift_kit.py -j $(JOBS) --out build/drift
 
 pending:
 	@echo "== signoff/pending"
