@@ -76,6 +76,8 @@ $(LAYOUT)/eo_rin.mag: layout/eo_core.tcl layout/eo_bias.tcl layout/eo_rin.tcl la
 	  $(MAGIC) $(CURDIR)/layout/$$block.tcl < /dev/null > $$block.log 2>&1; \
 	  grep -q "^layout: done" $$block.log || { tail -20 $$block.log; rm -f eo_core.mag eo_bias.mag eo_rin.mag; \
 	    echo "make layout: Magic stopped on $$block; see $(LAYOUT)/$$block.log" >&2; exit 1; }; \
+	  ! grep "must be at least" $$block.log || { rm -f eo_core.mag eo_bias.mag eo_rin.mag; \
+	    echo "make layout: the kit left out a contact or via of $$block that was drawn under its minimum size" >&2; exit 1; }; \
 	done
 
 layout-png: layout
@@ -116,6 +118,7 @@ signoff: $(VENV)/ready layout
 drift: $(VENV)/ready
 	@echo "== drift of eo_rin on the kit's ngspice library"
 	@$(PYTHON) bench/drift_kit.py -j $(JOBS) --out build/drift
+	@mkdir -p build/labels && echo "make drift at commit $$(git describe --always --dirty 2>/dev/null || echo unknown)" > build/labels/drift.txt
 
 pending:
 	@echo "== signoff/pending"

@@ -68,6 +68,13 @@ def root(tmp_path):
     (labels / "elastic_ohm.txt").write_text("signoff run at commit 2222222\n")
     (labels / "elastic_ohm_schematic.txt").write_text("signoff run at commit 3333333\n")
     (labels / "eo_core.txt").write_text("signoff run at commit 4444444\n")
+    (labels / "drift.txt").write_text("make drift at commit 5555555\n")
+    drift = tmp_path / "build" / "drift"
+    drift.mkdir(parents=True)
+    runs = [{"corner": corner, "library": library, "code": 15, "g27_ms": 0.5, "change_m40_pct": 0.1,
+             "change_85_pct": -1.2, "drift_pct": 1.2 + index} for corner in CORNERS
+            for index, library in enumerate(("ngspice", "combined", "signoff"))]
+    (drift / "drift.json").write_text(json.dumps({"limit_pct": 2.0, "runs": runs}))
     plots = tmp_path / "doc" / "plots"
     plots.mkdir(parents=True)
     (tmp_path / "doc" / "sweep.json").write_text(json.dumps(fake_sweep()))
@@ -120,7 +127,8 @@ def test_datasheet_rows_and_tags(root):
     assert row_line(text, "core_area (stretch)").endswith("| reported |")
     assert "55571 (ext)" in row_line(text, "core_area (stretch)")
 
-    for label in ("2222222", "3333333", "4444444", "make sweep at commit 1111111"):
+    assert "| ss_1v62_85 | 1.20 | 2.20 | 3.20 |" in text
+    for label in ("2222222", "3333333", "4444444", "5555555", "make sweep at commit 1111111"):
         assert label in text
     assert "| 1 | -70.5 / -70.1 | -70.5 / -70.1 |" in text
     assert "| tt_1v80_27 | 4 | 1 | 1.2 | 75.0 % | 83.0 % |" in text
@@ -133,6 +141,8 @@ def test_datasheet_rows_and_tags(root):
                                      "build/signoff/elastic_ohm_schematic/spec/values.csv",
                                      "build/signoff/eo_core/spec/values.csv",
                                      "doc/sweep.json",
+                                     "build/drift/drift.json",
+                                     "build/labels/drift.txt",
                                      "doc/plots/loop_gain.png"])
 def test_missing_input_fails_with_one_line(root, missing):
     (root / missing).unlink()

@@ -22,6 +22,9 @@ CORE_VALUES = "build/signoff/eo_core/spec/values.csv"
 CORE_LABEL = "build/labels/eo_core.txt"
 MODEL_FOLDER = "build/signoff/elastic_ohm/spec/model"
 SWEEP = "doc/sweep.json"
+DRIFT = "build/drift/drift.json"
+DRIFT_LABEL = "build/labels/drift.txt"
+DRIFT_LIBRARIES = ("ngspice", "combined", "signoff")
 PLOTS = "doc/plots"
 OUTPUT = "doc/datasheet.md"
 SPEC_FOLDER = "build/signoff/elastic_ohm/spec"
@@ -231,6 +234,21 @@ def read_events(root, corner_names):
     return events
 
 
+def read_drift(path, corner_names):
+    """Drift runs of eo_rin by corner and library, from bench/drift_kit.py."""
+    try:
+        runs = json.loads(read_text(path))["runs"]
+        table = {(run["corner"], run["library"]): (float(run["drift_pct"]), float(run["change_m40_pct"]),
+                                                   float(run["change_85_pct"])) for run in runs}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise InputError(f"{path}: unreadable drift runs ({error})") from None
+    missing = [f"{corner} {library}" for corner in corner_names for library in DRIFT_LIBRARIES
+               if (corner, library) not in table]
+    if missing:
+        raise InputError(f"{path}: no drift run for {', '.join(missing)}")
+    return table
+
+
 def settling_us(since, current):
     """Last time after the event outside 1% of the final current."""
     final = current[-1]
@@ -380,7 +398,7 @@ def results(lines, rows, corner_names, runs, labels, core):
     heading(lines, "Results")
     lines += [
         f"Each cell gives the worst figure of the row at the corner, with every block on its schematic (sch) "
-        f"from {labels['sch']}, and with eo_core extracted and eo_bias and eo_rin on their schematics (ext) "
+        f"from {labels['sch']}, and with eo_core, eo_bias and eo_rin extracted (ext) "
         f"from {labels['ext']}. A model row gives the model's own prediction (model, sch or ext) or its "
         "difference from the transistors of that run (model vs sch or ext).",
         "",
@@ -491,6 +509,28 @@ def spectra(lines, sweep):
     ]
 
 
+def drift(lines, table, corner_names, label, signoff_label):
+    heading(lines, "Transconductance drift")
+    lines += [
+        "The code is trimmed at 27 C and held from -40 to 85 C. Each unit of the input resistor is a res_high_po "
+        "strip in series with a res_xhigh_po segment, about a fifth of the unit, whose negative body coefficient "
+        "cancels most of the +514 ppm/K of res_high_po. The kit's two model cards disagree on that coefficient "
+        "(-1470 ppm/K in the ngspice library, -1470 - 0.5 rs ppm/K, about -2470 ppm/K, in the combined library), "
+        "so the segment is sized between them. The combined library, which sign-off loads, renders the segment's "
+        "body as a voltage-dependent resistor, and ngspice then applies no coefficient to it, so the gm_drift row "
+        f"above ({signoff_label}) shows the uncompensated res_high_po share.",
+        "",
+        f"Largest change of the conductance of eo_rin alone from 27 C, in percent, from {label} "
+        "(bench/drift_kit.py, schematic, ideal virtual ground at VREF):",
+        "",
+        "| Corner | ngspice card | combined card's coefficient | combined library, coefficient dropped |",
+        "|---|---|---|---|",
+    ]
+    for corner in corner_names:
+        cells = [f"{table[(corner, library)][0]:.2f}" for library in DRIFT_LIBRARIES]
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+
+
 def power_down(lines, label):
     heading(lines, "Power-down")
     lines += [
@@ -525,6 +565,8 @@ def build(root):
     core_label = read_label(root / CORE_LABEL)
     core_run = read_run(root / CORE_VALUES, core_corners)
     sweep = read_sweep(root / SWEEP)
+    drift_table = read_drift(root / DRIFT, corner_names)
+    drift_label = read_label(root / DRIFT_LABEL)
     parameters = read_model_parameters(root / MODEL_FOLDER, corner_names)
     for name in PLOT_FILES:
         if not (root / PLOTS / name).is_file():
@@ -538,6 +580,7 @@ def build(root):
     description(lines)
     conditions(lines, corner_table)
     results(lines, rows, corner_names, runs, labels, (core_corners, core_rows, core_run, core_label))
+    drift(lines, drift_table, corner_names, drift_label, labels["ext"])
     power_down(lines, labels["ext"])
     model_parameters(lines, parameters, corner_names, labels["ext"])
     thd_sweep(lines, sweep)
