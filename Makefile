@@ -112,11 +112,11 @@ signoff: $(VENV)/ready layout
 	  echo "$$label" > build/labels/$$(basename $$config .toml).txt; \
 	done
 
-# The sign-off library drops the res_xhigh_po body coefficient, so this runs
-# eo_rin's drift on the kit's ngspice library with both of the kit's
-# coefficients, and writes build/drift/drift.json (about 15 s on 8 cores).
+# Drift of eo_rin as drawn and with the res_xhigh_po compensation held back
+# from it, on the kit's ngspice library with both body coefficients and on
+# the combined library; writes build/drift/drift.json (about 20 s on 8 cores).
 drift: $(VENV)/ready
-	@echo "== drift of eo_rin on the kit's ngspice library"
+	@echo "== drift of eo_rin, drawn and compensated"
 	@$(PYTHON) bench/drift_kit.py -j $(JOBS) --out build/drift
 	@mkdir -p build/labels && echo "make drift at commit $$(git describe --always --dirty 2>/dev/null || echo unknown)" > build/labels/drift.txt
 

@@ -22,22 +22,15 @@ LEG_UNITS = {4: 1, 3: 2, 2: 4, 1: 8, 0: 16}    # trim bit to units in series
 CODE_MAX = trim.CODE_MAX
 
 # UNIT RESISTOR MISMATCH
-# A unit is a res_high_po_1p41 strip (l = 33.66 um) in series with a
-# res_xhigh_po_5p73 segment (l = 5.5 um). From the combined model cards:
-# res_high_po body sheet mismatch 2.06 % um over the effective 1.409 um by
-# 33.907 um at 325 Ohm per square, and one head of 345.8 Ohm um with 6.3 %
-# um^0.5; res_xhigh_po body mismatch 4.64 % um over 5.73 um by 5.5 um at 2000
-# Ohm per square (effective 5.674 um by 5.441 um), and two heads of
-# 188.2 Ohm / (5.674 + 1.41) with 6.3 % um^0.5 each.
-_HIGH_BODY_OHM = 325 * (33.66 + 0.247) / 1.409
-_HIGH_HEAD_OHM = 345.8312 / (1.409 + 0.1558)
-_XHIGH_BODY_OHM = 2000 * (5.5 - 0.0592) / 5.674
-_XHIGH_HEAD_OHM = 188.2 / (5.674 + 1.41)
-_UNIT_OHM = _HIGH_BODY_OHM + _HIGH_HEAD_OHM + _XHIGH_BODY_OHM + 2 * _XHIGH_HEAD_OHM
-UNIT_SIGMA = math.sqrt((0.0206 / math.sqrt(1.409 * 33.907) * _HIGH_BODY_OHM) ** 2
-                       + (0.063 / math.sqrt(1.409 + 0.1558) * _HIGH_HEAD_OHM) ** 2
-                       + (0.0464 / math.sqrt(5.73 * 5.5) * _XHIGH_BODY_OHM) ** 2
-                       + 2 * (0.063 / math.sqrt(5.73) * _XHIGH_HEAD_OHM) ** 2) / _UNIT_OHM
+# From the sky130_fd_pr__res_high_po model card: body sheet mismatch 2.06 % um,
+# head mismatch 6.3 % um^0.5 over a head of 345.8 Ohm um, for the 1.41 um by
+# 42.21 um unit (effective 1.409 um by 42.457 um) at 325 Ohm per square.
+_WIDTH = 1.409
+_LENGTH = 42.457
+_BODY_OHM = 325 * _LENGTH / _WIDTH
+_HEAD_OHM = 345.8312 / (_WIDTH + 0.1558)
+UNIT_SIGMA = math.hypot(0.0206 / math.sqrt(_WIDTH * _LENGTH) * _BODY_OHM,
+                        0.063 / math.sqrt(_WIDTH + 0.1558) * _HEAD_OHM) / (_BODY_OHM + _HEAD_OHM)
 
 
 class FitError(ValueError):

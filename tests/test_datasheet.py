@@ -71,9 +71,10 @@ def root(tmp_path):
     (labels / "drift.txt").write_text("make drift at commit 5555555\n")
     drift = tmp_path / "build" / "drift"
     drift.mkdir(parents=True)
-    runs = [{"corner": corner, "library": library, "code": 15, "g27_ms": 0.5, "change_m40_pct": 0.1,
+    runs = [{"corner": corner, "array": array, "library": library, "code": 15, "g27_ms": 0.5, "change_m40_pct": 0.1,
              "change_85_pct": -1.2, "drift_pct": 1.2 + index} for corner in CORNERS
-            for index, library in enumerate(("ngspice", "combined", "signoff"))]
+            for index, (array, library) in enumerate((("drawn", "ngspice"), ("drawn", "signoff"), ("compensated", "ngspice"),
+                                                      ("compensated", "combined"), ("compensated", "signoff")))]
     (drift / "drift.json").write_text(json.dumps({"limit_pct": 2.0, "runs": runs}))
     plots = tmp_path / "doc" / "plots"
     plots.mkdir(parents=True)
@@ -127,7 +128,7 @@ def test_datasheet_rows_and_tags(root):
     assert row_line(text, "core_area (stretch)").endswith("| reported |")
     assert "55571 (ext)" in row_line(text, "core_area (stretch)")
 
-    assert "| ss_1v62_85 | 1.20 | 2.20 | 3.20 |" in text
+    assert "| ss_1v62_85 | 1.20 | 2.20 | 3.20 | 4.20 | 5.20 |" in text
     for label in ("2222222", "3333333", "4444444", "5555555", "make sweep at commit 1111111"):
         assert label in text
     assert "| 1 | -70.5 / -70.1 | -70.5 / -70.1 |" in text

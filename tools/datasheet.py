@@ -24,7 +24,8 @@ MODEL_FOLDER = "build/signoff/elastic_ohm/spec/model"
 SWEEP = "doc/sweep.json"
 DRIFT = "build/drift/drift.json"
 DRIFT_LABEL = "build/labels/drift.txt"
-DRIFT_LIBRARIES = ("ngspice", "combined", "signoff")
+DRIFT_RUNS = (("drawn", "ngspice"), ("drawn", "signoff"),
+              ("compensated", "ngspice"), ("compensated", "combined"), ("compensated", "signoff"))
 PLOTS = "doc/plots"
 OUTPUT = "doc/datasheet.md"
 SPEC_FOLDER = "build/signoff/elastic_ohm/spec"
@@ -235,15 +236,14 @@ def read_events(root, corner_names):
 
 
 def read_drift(path, corner_names):
-    """Drift runs of eo_rin by corner and library, from bench/drift_kit.py."""
+    """Drift runs of eo_rin by corner, array and library, from bench/drift_kit.py."""
     try:
         runs = json.loads(read_text(path))["runs"]
-        table = {(run["corner"], run["library"]): (float(run["drift_pct"]), float(run["change_m40_pct"]),
-                                                   float(run["change_85_pct"])) for run in runs}
+        table = {(run["corner"], run["array"], run["library"]): float(run["drift_pct"]) for run in runs}
     except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
         raise InputError(f"{path}: unreadable drift runs ({error})") from None
-    missing = [f"{corner} {library}" for corner in corner_names for library in DRIFT_LIBRARIES
-               if (corner, library) not in table]
+    missing = [f"{corner} {array} {library}" for corner in corner_names for array, library in DRIFT_RUNS
+               if (corner, array, library) not in table]
     if missing:
         raise InputError(f"{path}: no drift run for {', '.join(missing)}")
     return table
@@ -512,22 +512,23 @@ def spectra(lines, sweep):
 def drift(lines, table, corner_names, label, signoff_label):
     heading(lines, "Transconductance drift")
     lines += [
-        "The code is trimmed at 27 C and held from -40 to 85 C. Each unit of the input resistor is a res_high_po "
-        "strip in series with a res_xhigh_po segment, about a fifth of the unit, whose negative body coefficient "
-        "cancels most of the +514 ppm/K of res_high_po. The kit's two model cards disagree on that coefficient "
-        "(-1470 ppm/K in the ngspice library, -1470 - 0.5 rs ppm/K, about -2470 ppm/K, in the combined library), "
-        "so the segment is sized between them. The combined library, which sign-off loads, renders the segment's "
-        "body as a voltage-dependent resistor, and ngspice then applies no coefficient to it, so the gm_drift row "
-        f"above ({signoff_label}) shows the uncompensated res_high_po share.",
+        "The code is trimmed at 27 C and held from -40 to 85 C. The input resistor's res_high_po units rise "
+        "514 ppm/K, so the transconductance drifts about 3.2% (row gm_drift above, from "
+        f"{signoff_label}). A unit compensated by a res_xhigh_po segment, a fifth of the unit, would drift "
+        "under 1.5% on either of the kit's two body coefficients of that material (-1470 ppm/K in the ngspice "
+        "library, -1470 - 0.5 rs ppm/K in the combined library). It is not in the macro, because the combined "
+        "library that sign-off loads drops that coefficient and gives the macro false operating points with "
+        "the segment in place.",
         "",
         f"Largest change of the conductance of eo_rin alone from 27 C, in percent, from {label} "
         "(bench/drift_kit.py, schematic, ideal virtual ground at VREF):",
         "",
-        "| Corner | ngspice card | combined card's coefficient | combined library, coefficient dropped |",
-        "|---|---|---|---|",
+        "| Corner | Drawn, ngspice library | Drawn, combined library | Compensated, ngspice card | "
+        "Compensated, combined card's coefficient | Compensated, combined library (coefficient dropped) |",
+        "|---|---|---|---|---|---|",
     ]
     for corner in corner_names:
-        cells = [f"{table[(corner, library)][0]:.2f}" for library in DRIFT_LIBRARIES]
+        cells = [f"{table[(corner, array, library)]:.2f}" for array, library in DRIFT_RUNS]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
 
 

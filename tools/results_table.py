@@ -76,7 +76,7 @@ def margin(row, value):
 def table(label, schematic_csv, extracted_csv):
     names = corners()
     schematic, extracted = read_values(schematic_csv), read_values(extracted_csv)
-    lines = [f"Worst figure of each row at each corner, schematic / extracted eo_core and eo_bias, from {label}. "
+    lines = [f"Worst figure of each row at each corner, schematic / extracted eo_core, eo_bias and eo_rin, from {label}. "
              "The margin is that of the worst extracted figure to its limit.", "",
              "| Row | Limit | Unit | " + " | ".join(names) + " | Margin |",
              "|---|---|---|" + "---|" * (len(names) + 1)]
