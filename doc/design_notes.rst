@@ -152,3 +152,26 @@ Headroom under signal and the stage-3 mirror
   - mirror 240/0.84 um: -11.1% and +2.2%, headroom 0.153 V, but eight times the gate capacitance on d3.
 
   Meeting 5% with a longer mirror needs L of about 1.7 um and W/L over 400, which puts the mirror pole near the loop crossing. A servo that holds the diode's drain at v3 would fix it, at the cost of a fourth amplifier. The mirror stays as it was, the split row (stage3_split, stretch) prints the figure, and the gain margin that the split moves has its own rows at every corner.
+
+Input resistor and the drift compensation held back
+---------------------------------------------------
+
+eo_rin is drawn in Magic from layout/eo_rin.tcl with the shared procedures: 53 res_high_po_1p41 strips of 42.215 um at a 1.89 um pitch, 51 units and a dummy tied to vss at each end. Each leg is split into two mirrored halves about the centre column, which holds trim leg 4, so every leg's centroid sits at the centre: from the centre out, leg 3, the main leg, leg 2, leg 1, the string and leg 0. Units in series are joined head to head by metal1 at alternate ends, and each leg crosses between its halves once, leg 3 over the array and the others on nested metal3 tracks under it. The five switches stand in one diffusion under the array with a dummy at each end, under a metal4 vg bus. The force pin of vg is at the left end of the bus, and the Kelvin tap, a 0.4 um sense stub labelled as a second vg pin, leaves its right end, after the main leg, the string and every switch have joined. The block is 103.6 x 68.3 um (7,081 um2). A first drawing held the res_xhigh_po segments of the compensated unit in four rows beside the strips (about 119.6 x 102.3 um, 12,289 um2); it passed DRC and LVS before the segments were held back (below).
+
+* **The drift is 3.2% with res_high_po units (+514 ppm/K).** Three attempts were recorded with decks on the kit's ngspice library (the attempt decks at commit 8732a00, since replaced by ``make drift``):
+
+  - a 1.688 um res_xhigh_po_1p41 segment in every unit: 0.59% at tt on the ngspice card, 2.27% in the combined library;
+  - an nfet_01v8 in triode at the virtual ground, gate held near threshold: 1.84% at 10 mV across, 48.1% from 0.5 to 1.5 V, THD of -10 dB, because the signal takes it out of triode;
+  - a res_xhigh_po leg in parallel with the main leg: 0.34% at code 15 but 1.06% at code 0, because its share moves with the code, and THD of -74.7 dB at hh from the full 1 V across it.
+
+  A fourth design sizes a res_xhigh_po_5p73 segment of 5.5 um in series with a 33.66 um strip, 19.7% of the unit, between the kit's two cards (design review P4 and P5). Its array drifts 0.91 to 1.43% on the two coefficients at the five corners (make drift, doc/drift.rst).
+* **With the segments in place the macro has false operating points in sign-off.** The sign-off run at commit bb70529 (all three blocks extracted, segments in eo_rin) found gm_drift at 3986% at tt_1v80_27 and 1557% at ff_1v98_85, where the -40 C reading had the vin pin at 2.9 V and 18 mA at the output, 13 of 150 trim runs with tester readings off their inputs and one at 760% after trim, no_bias_leakage at 9.4e7 nA at tt_1v80_27, and the model fit failing at three corners. Its spec check took 1,332 s, against about 1,000 s before. The false point has a segment at -186 V, where the combined library's body expression, rbody (1 - bp2 + bp2 sqrt(1 + (bq2 abs(V) Efac)^2)), is negative. Newton failed from the running levels, also in a deck with nodesets on the named nodes of the extracted eo_rin, and gmin or source stepping then converged there. Five changes to the solve were each run at tt_1v80_27 with ``signoff sim`` on the three extracted blocks, on the working copy after commit b317756:
+
+  - readings from a DC sweep in 0.1 V steps instead of single operating points (trim with 30 samples, drift): 12 of 30 trim samples with no value, drift still false;
+  - a 1 TOhm shunt on every node (trim, drift, no_bias): 13 of 30 trim samples with no value, drift and no_bias still false;
+  - source stepping in place of gmin stepping (trim, drift, no_bias, model): drift and no_bias right, but 3 of 30 trim samples with no value, and the model's open-loop run false (model_noise 3.49 dB, Z_vg 50 dB off);
+  - gmin of 100 pS (the same four): 9 of 30 trim samples with no value, the model fit failing, and no_bias_leakage up from 0.8 to 40 nA;
+  - an operating point from a 40 us transient when Newton fails (the same four): one trim sample at 7.4%, no_bias at 1.7e8 nA, and the model's closed-loop run with no operating point.
+
+  No setting made every run land on the true operating point, so the segments are held back, eo_rin keeps its 10 kOhm res_high_po units, gm_drift stands in signoff/pending with a 'tool:' reason, and ``make drift`` keeps the compensated array's figures.
+* **LVS failed on 26 missing vias.** The kit's via1 procedure skips a via whose box rounds to under 0.26 um and only writes a warning. The contact centres of the strip heads are snapped to the grid, and ``make layout`` now stops when a Magic log holds that warning.

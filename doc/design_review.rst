@@ -123,7 +123,7 @@ The plan was reviewed before any circuit work by reading the specification and t
      - The model's sink-gate term is the noise at the sink gate, fitted as a low-pass with its own corner from the bias block run, times the sink's degenerated transconductance from the sink-finger run. The project row model_noise_level holds the model's own noise prediction to 30 nV/rtHz.
      - Planted fault filter_cap_open_model must fail model_noise_level, beside filter_cap_open on the transistors' noise row.
 
-The drawn core and the plan beyond the specification were read a second time: the layout script, the extracted netlist and the operating points at the worst corners, with single benches on copies. That reading gave D1 to D7 and P1 to P3. Their figures come from the sign-off runs at commit ee2b79f (extracted core) and a065a27 (schematic), unless a line names another run.
+The drawn core and the plan beyond the specification were read a second time: the layout script, the extracted netlist and the operating points at the worst corners, with single benches on copies. That reading gave D1 to D7 and P1 to P5. Their figures come from the sign-off runs at commit ee2b79f (extracted core) and a065a27 (schematic), unless a line names another run. P4 and P5 concern the drift compensation of eo_rin, which was designed when eo_rin was drawn and is held back.
 
 .. list-table::
    :header-rows: 1
@@ -184,6 +184,16 @@ The drawn core and the plan beyond the specification were read a second time: th
      - wrong fix
      - The feedforward pair drives v2 and v2r (about 0.55 mS fitted at tt_1v80_27). THD at 1 MHz stays set by gm1 / Cm1.
      - Recorded attempt figures in the design notes, and the model's gm_ff fitted at every corner by the model bench.
+   * - P4
+     - A 1.41 x 1.688 um res_xhigh_po segment has a body sigma of 3.0%, which takes the unit from 0.29% to 0.77%; trim leg 4 alone would then add 0.46% of gm at 3 sigma against the 0.2% budgeted.
+     - breaks gm_trimmed margin
+     - The compensated unit uses a res_xhigh_po_5p73 segment, 5.5 um long: 0.83% body sigma, 0.16% of the unit, 0.30% for the unit. The compensation is held back from eo_rin (P5), so the drawn units stay res_high_po at 0.29%.
+     - Compensated: the sigma from the model cards, in doc/drift.rst. Drawn: gm_trimmed with 30 samples at the five corners, 0.30, 0.28, 0.30, 0.69 and 0.80% at worst from tt_1v80_27 to ff_1v62_85_rhigh (sign-off run at commit ce43473, three blocks extracted); trim yield of 300 samples, 100% at tt_1v80_27 and ff_1v62_85_rhigh, 0.81% at worst (make sweep at commit ce43473); and the trim_step row of eo_rin alone, 0.062 to 0.063 LSB against 0.5 (run of signoff/eo_rin.toml at commit 4d17214).
+   * - P5
+     - The kit's cards disagree on the res_xhigh_po body coefficient (-1470 ppm/K in the ngspice card, about -2470 ppm/K in the combined card). Sized for one card, the other gives 2.1% drift.
+     - result rests on one card
+     - The segment is 19.7% of the unit, between the two optima, and the drift is printed for both. With the segments in place the combined library gave the macro false operating points, so they are held back and gm_drift stands in signoff/pending with a 'tool:' reason.
+     - make drift (bench/drift_kit.py, in make check) at commit ce43473: the compensated array drifts 0.91 to 1.35% on the ngspice card and 0.92 to 1.43% on the combined card's coefficient, the drawn array 3.18 to 3.23%. The false operating points: sign-off run at commit bb70529 and five solver settings (design notes).
 
 The power-down mode, the feedforward pair and their benches were read a third time, with variants of the pd decks run on the schematic at the corners. The wideband loop, the headroom under signal and the power-down entry held in every case tried. The power-down exit held only after pd had been high for 10 us or more with IBIAS present, which gave W1 to W5. The failing cases below come from ``signoff sim`` of deck variants on the schematic at commit b99f7fc, at tt_1v80_27 unless a line names other corners. The fixes are in eo_bias (the design notes, "Power-down in every order of events"), and each case is now a deck and a project row at every corner. Figures in the last column come from the sign-off run at commit af2a80f with eo_core and eo_bias extracted, at vin of 1.0 V unless the row names others.
 
@@ -226,5 +236,10 @@ The power-down mode, the feedforward pair and their benches were read a third ti
      - margin risk, the ADC driven over its 0.7 mA range during the wake-up
      - Open. In the bias_late run at ff_1v98_85 and delay 0, v1 and v2 sit at vss until the common-gate device conducts, because the loop is open while pdc holds the gate. The amplifier then comes out of saturation through its Miller capacitors, and vg swings from 0.24 to 0.77 V at about 90 MHz for 0.2 us (signoff sim of that run with the inner nodes saved). The small-signal margin at that corner is 59 degrees, so this is a large-signal recovery; holding v1 and v2 near their running levels while the gate is held is the fix to try. The wake-up rows still hold, because the ringing ends microseconds before 1% is reached.
      - The waveforms that pd_wake, pd_pulse and bias_late write (plotted in the datasheet); no row bounds the overshoot yet.
+   * - W7
+     - Found while the README was brought up to date at commit ce43473. The idle bench's VDD sensitivity at 1 MHz, referred to the input, reads -47.4 to -49.2 dB over the five corners and 30 samples (-49.0 to -52.4 dB on the schematic), against -52.2 to -53.8 dB in the sign-off run at commit ee2b79f, before the power-down sequencer went into eo_bias.
+     - margin risk, supply ripple reaching the ADC
+     - Open. The drawn eo_rin is not the cause: with eo_rin on its schematic the figure at tt_1v80_27 is -48.30 dB, against -48.13 dB extracted and -48.30 dB with the eo_rin of commit 8f01321 (``signoff sim`` of idle without samples on the working copy after commit ce43473). The sequencer's supply check and pdc ramp, added in eo_bias since, are the first suspects.
+     - The idle bench prints it at every corner; no row bounds it.
 
 The same reading found that the recovery deck integrated with the trapezoidal method, which rang from step to step at ff_1v98_85 (40.4 ns there on the extracted core in the sign-off run at commit ee2b79f, against about 10 ns at the other corners). Every transient deck and command bench now integrates with gear, and recovery reads 29.1 ns at ff_1v98_85 and 10.2 to 10.7 ns at the other corners in the sign-off run at commit af2a80f.

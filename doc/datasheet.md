@@ -50,52 +50,52 @@ Every row is measured at the corners below, unless it names its own. Resistors a
 
 ## Results
 
-Each cell gives the worst figure of the row at the corner, with every block on its schematic (sch) from signoff run at commit 5704adb, and with eo_core extracted and eo_bias and eo_rin on their schematics (ext) from signoff run at commit af2a80f. A model row gives the model's own prediction (model, sch or ext) or its difference from the transistors of that run (model vs sch or ext).
+Each cell gives the worst figure of the row at the corner, with every block on its schematic (sch) from signoff run at commit ce43473, and with eo_core, eo_bias and eo_rin extracted (ext) from signoff run at commit ce43473. A model row gives the model's own prediction (model, sch or ext) or its difference from the transistors of that run (model vs sch or ext).
 
 The status takes every figure shown in the row. For a missed row, best is the tightest limit the row would meet, its worst figure over every corner and both runs. A figure measured at no corner, such as the area, is shown at every corner.
 
 | Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh | Status |
 |---|---|---|---|---|---|---|---|---|
 | function_typical | 0.49 to 0.51 | mS | 0.4997 (sch) / 0.4997 (ext) | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | met |
-| function | 0.49 to 0.51 | mS | 0.4997 (sch) / 0.4997 (ext) | 0.5005 (sch) / 0.5005 (ext) | 0.4998 (sch) / 0.4998 (ext) | 0.4976 (sch) / 0.4976 (ext) | 0.5006 (sch) / 0.5006 (ext) | met |
-| noise | <= 30 | nV/rtHz | 21.68 (sch) / 21.71 (ext) | 18.46 (sch) / 18.52 (ext) | 24.56 (sch) / 24.58 (ext) | 23.63 (sch) / 23.7 (ext) | 23.51 (sch) / 23.53 (ext) | met |
+| function | 0.49 to 0.51 | mS | 0.4997 (sch) / 0.4997 (ext) | 0.5005 (sch) / 0.5005 (ext) | 0.4998 (sch) / 0.4997 (ext) | 0.4976 (sch) / 0.4976 (ext) | 0.5006 (sch) / 0.5006 (ext) | met |
+| noise | <= 30 | nV/rtHz | 21.68 (sch) / 21.71 (ext) | 18.46 (sch) / 18.52 (ext) | 24.56 (sch) / 24.57 (ext) | 23.63 (sch) / 23.7 (ext) | 23.51 (sch) / 23.53 (ext) | met |
 | thd | <= -60 | dB | -71.68 (sch) / -71.2 (ext) | -72.9 (sch) / -72.36 (ext) | -71 (sch) / -70.56 (ext) | -68.83 (sch) / -68.31 (ext) | -68.62 (sch) / -68.27 (ext) | met |
-| bandwidth | >= 50 | MHz | 727.2 (sch) / 617.7 (ext) | 798 (sch) / 686 (ext) | 685 (sch) / 590.5 (ext) | 636 (sch) / 556.5 (ext) | 633.1 (sch) / 547.5 (ext) | met |
-| zvg | <= 4 | Ohm | 1.291 (sch) / 1.355 (ext) | 1.16 (sch) / 1.222 (ext) | 1.351 (sch) / 1.418 (ext) | 1.848 (sch) / 1.943 (ext) | 1.866 (sch) / 1.937 (ext) | met |
-| phase_margin | >= 50 | deg | 65.49 (sch) / 64.12 (ext) | 69.29 (sch) / 68.02 (ext) | 60.42 (sch) / 58.91 (ext) | 65.88 (sch) / 64.64 (ext) | 65.05 (sch) / 63.67 (ext) | met |
-| gm_trimmed | <= 1 | % | 0.297 (sch) / 0.3399 (ext) | 0.247 (sch) / 0.6914 (ext) | 0.3335 (sch) / 0.357 (ext) | 0.629 (sch) / 0.6525 (ext) | 0.8225 (sch) / 0.5783 (ext) | met |
+| bandwidth | >= 50 | MHz | 734.5 (sch) / 627.7 (ext) | 805.2 (sch) / 693.4 (ext) | 693.3 (sch) / 611.7 (ext) | 642.8 (sch) / 553.7 (ext) | 640.5 (sch) / 547.8 (ext) | met |
+| zvg | <= 4 | Ohm | 1.291 (sch) / 1.355 (ext) | 1.16 (sch) / 1.222 (ext) | 1.351 (sch) / 1.418 (ext) | 1.848 (sch) / 1.942 (ext) | 1.866 (sch) / 1.937 (ext) | met |
+| phase_margin | >= 50 | deg | 65.63 (sch) / 64 (ext) | 69.4 (sch) / 67.92 (ext) | 60.52 (sch) / 58.77 (ext) | 65.94 (sch) / 64.54 (ext) | 65.13 (sch) / 63.61 (ext) | met |
+| gm_trimmed | <= 1 | % | 0.297 (sch) / 0.2979 (ext) | 0.247 (sch) / 0.2763 (ext) | 0.3335 (sch) / 0.3043 (ext) | 0.629 (sch) / 0.6901 (ext) | 0.8225 (sch) / 0.8035 (ext) | met |
 | supply_current | <= 1.1 | mA | 0.9679 (sch) / 0.9679 (ext) | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | met |
-| model_noise | <= 1.5 | dB | 0.7601 (model vs sch) / 0.7602 (model vs ext) | 0.7517 (model vs sch) / 0.7503 (model vs ext) | 0.7777 (model vs sch) / 0.7813 (model vs ext) | 0.7343 (model vs sch) / 0.7331 (model vs ext) | 0.74 (model vs sch) / 0.7422 (model vs ext) | met |
-| gm_untrimmed (stretch) | reported | % | 0.297 (sch) / 0.3399 (ext) | 9.197 (sch) / 9.236 (ext) | 12.81 (sch) / 13.03 (ext) | 14.55 (sch) / 14.59 (ext) | 15.85 (sch) / 15.89 (ext) | reported |
-| thd_10mhz (stretch) | <= -45 | dB | -51.46 (sch) / -50.92 (ext) | -52.68 (sch) / -52.06 (ext) | -50.76 (sch) / -50.27 (ext) | -48.68 (sch) / -48.08 (ext) | -48.43 (sch) / -48 (ext) | stretch, met |
+| model_noise | <= 1.5 | dB | 0.7601 (model vs sch) / 0.7605 (model vs ext) | 0.7516 (model vs sch) / 0.7507 (model vs ext) | 0.7776 (model vs sch) / 0.7816 (model vs ext) | 0.7343 (model vs sch) / 0.7336 (model vs ext) | 0.7399 (model vs sch) / 0.7424 (model vs ext) | met |
+| gm_untrimmed (stretch) | reported | % | 0.297 (sch) / 0.2979 (ext) | 9.197 (sch) / 9.197 (ext) | 12.81 (sch) / 12.84 (ext) | 14.55 (sch) / 14.55 (ext) | 15.85 (sch) / 15.85 (ext) | reported |
+| thd_10mhz (stretch) | <= -45 | dB | -51.49 (sch) / -50.91 (ext) | -52.71 (sch) / -52.05 (ext) | -50.77 (sch) / -50.26 (ext) | -48.7 (sch) / -48.06 (ext) | -48.46 (sch) / -47.99 (ext) | stretch, met |
 | gm_drift (stretch) | <= 2 | % | 3.153 (sch) / 3.153 (ext) | 3.216 (sch) / 3.212 (ext) | 3.169 (sch) / 3.166 (ext) | 3.216 (sch) / 3.212 (ext) | 3.186 (sch) / 3.221 (ext) | stretch, missed (best 3.221) |
-| gain_margin | >= 10 | dB | 14.7 (sch) / 15.95 (ext) | 14.83 (sch) / 16.36 (ext) | 14.84 (sch) / 15.51 (ext) | 16.32 (sch) / 17.46 (ext) | 16.28 (sch) / 17.1 (ext) | met |
-| step_settling | <= 30 | ns | 3.53 (sch) / 5.59 (ext) | 4.27 (sch) / 3.83 (ext) | 7.03 (sch) / 7.87 (ext) | 3.99 (sch) / 8.11 (ext) | 7.13 (sch) / 8.47 (ext) | met |
+| gain_margin | >= 10 | dB | 14.69 (sch) / 15.94 (ext) | 14.82 (sch) / 16.35 (ext) | 14.83 (sch) / 15.5 (ext) | 16.32 (sch) / 17.45 (ext) | 16.27 (sch) / 17.09 (ext) | met |
+| step_settling | <= 30 | ns | 5.99 (sch) / 6.99 (ext) | 3.37 (sch) / 3.73 (ext) | 7.05 (sch) / 7.95 (ext) | 6.99 (sch) / 8.61 (ext) | 7.25 (sch) / 8.71 (ext) | met |
 | headroom | >= 0.15 | V | 0.2125 (sch) / 0.2125 (ext) | 0.1538 (sch) / 0.1531 (ext) | 0.1713 (sch) / 0.1691 (ext) | 0.1591 (sch) / 0.1572 (ext) | 0.1603 (sch) / 0.1598 (ext) | met |
-| recovery | <= 1000 | ns | 10.3 (sch) / 10.28 (ext) | 10.32 (sch) / 10.32 (ext) | 28.81 (sch) / 29.12 (ext) | 10.21 (sch) / 10.22 (ext) | 10.29 (sch) / 10.29 (ext) | met |
-| recovery_low | <= 1000 | ns | 10.57 (sch) / 10.56 (ext) | 10.8 (sch) / 10.73 (ext) | 10.36 (sch) / 10.37 (ext) | 10.48 (sch) / 10.5 (ext) | 10.56 (sch) / 10.56 (ext) | met |
+| recovery | <= 1000 | ns | 10.2 (sch) / 10.18 (ext) | 10.21 (sch) / 10.2 (ext) | 28.77 (sch) / 29.94 (ext) | 10.19 (sch) / 10.18 (ext) | 10.24 (sch) / 10.23 (ext) | met |
+| recovery_low | <= 1000 | ns | 10.46 (sch) / 10.47 (ext) | 10.53 (sch) / 10.53 (ext) | 10.29 (sch) / 10.25 (ext) | 10.44 (sch) / 10.43 (ext) | 10.51 (sch) / 10.51 (ext) | met |
 | idle_current | 0.665 to 0.735 | mA | 0.716 (sch) / 0.713 (ext) | 0.7129 (sch) / 0.6909 (ext) | 0.719 (sch) / 0.7177 (ext) | 0.7143 (sch) / 0.7103 (ext) | 0.7139 (sch) / 0.7121 (ext) | met |
-| model_noise_level | <= 30 | nV/rtHz | 19.88 (model, sch) / 19.91 (model, ext) | 16.93 (model, sch) / 16.99 (model, ext) | 22.45 (model, sch) / 22.46 (model, ext) | 21.72 (model, sch) / 21.79 (model, ext) | 21.6 (model, sch) / 21.61 (model, ext) | met |
-| model_zvg_agreement (stretch) | reported | dB | 0.0075 (model vs sch) / 0.0046 (model vs ext) | 0.0061 (model vs sch) / 0.0027 (model vs ext) | 0.0108 (model vs sch) / 0.0095 (model vs ext) | 0.0101 (model vs sch) / 0.0066 (model vs ext) | 0.0109 (model vs sch) / 0.0086 (model vs ext) | reported |
-| model_thd_agreement (stretch) | reported | dB | 2.082 (model vs sch) / 2.144 (model vs ext) | 1.982 (model vs sch) / 2.035 (model vs ext) | 2.269 (model vs sch) / 2.332 (model vs ext) | 1.694 (model vs sch) / 1.747 (model vs ext) | 1.73 (model vs sch) / 1.8 (model vs ext) | reported |
-| model_thd_10mhz_agreement (stretch) | reported | dB | 2.394 (model vs sch) / 2.478 (model vs ext) | 2.348 (model vs sch) / 2.419 (model vs ext) | 2.499 (model vs sch) / 2.579 (model vs ext) | 2.069 (model vs sch) / 2.143 (model vs ext) | 2.088 (model vs sch) / 2.183 (model vs ext) | reported |
-| thd_mismatch | <= -60 | dB | not a corner of this row | not a corner of this row | not a corner of this row | -68.15 (sch) / -67.55 (ext) | not a corner of this row | met |
-| phase_margin_mismatch | >= 50 | deg | not a corner of this row | not a corner of this row | 59.1 (sch) / 57.93 (ext) | not a corner of this row | not a corner of this row | met |
-| gain_margin_mismatch | >= 10 | dB | not a corner of this row | not a corner of this row | 14.3 (sch) / 14.92 (ext) | not a corner of this row | not a corner of this row | met |
-| swing_headroom | >= 0.15 | V | 0.2592 (sch) / 0.2592 (ext) | 0.1723 (sch) / 0.1703 (ext) | 0.2477 (sch) / 0.2475 (ext) | 0.1592 (sch) / 0.1573 (ext) | 0.2301 (sch) / 0.2319 (ext) | met |
-| stage3_split (stretch) | <= 5 | % | not a corner of this row | 22.83 (sch) / 23.14 (ext) | not a corner of this row | not a corner of this row | 4.239 (sch) / 4.434 (ext) | stretch, missed (best 23.14) |
-| pd_supply_current | <= 10000 | nA | 17.86 (sch) / 18.72 (ext) | 0.0801 (sch) / 0.6185 (ext) | 4007 (sch) / 4164 (ext) | 65.9 (sch) / 64.06 (ext) | 3347 (sch) / 3480 (ext) | met |
+| model_noise_level | <= 30 | nV/rtHz | 19.88 (model, sch) / 19.91 (model, ext) | 16.93 (model, sch) / 16.98 (model, ext) | 22.45 (model, sch) / 22.46 (model, ext) | 21.72 (model, sch) / 21.79 (model, ext) | 21.6 (model, sch) / 21.61 (model, ext) | met |
+| model_zvg_agreement (stretch) | reported | dB | 0.0075 (model vs sch) / 0.0047 (model vs ext) | 0.0061 (model vs sch) / 0.0027 (model vs ext) | 0.0108 (model vs sch) / 0.0096 (model vs ext) | 0.0101 (model vs sch) / 0.0067 (model vs ext) | 0.0108 (model vs sch) / 0.0086 (model vs ext) | reported |
+| model_thd_agreement (stretch) | reported | dB | 2.081 (model vs sch) / 2.144 (model vs ext) | 1.981 (model vs sch) / 2.036 (model vs ext) | 2.269 (model vs sch) / 2.332 (model vs ext) | 1.694 (model vs sch) / 1.748 (model vs ext) | 1.73 (model vs sch) / 1.8 (model vs ext) | reported |
+| model_thd_10mhz_agreement (stretch) | reported | dB | 2.368 (model vs sch) / 2.489 (model vs ext) | 2.32 (model vs sch) / 2.432 (model vs ext) | 2.486 (model vs sch) / 2.592 (model vs ext) | 2.05 (model vs sch) / 2.165 (model vs ext) | 2.065 (model vs sch) / 2.195 (model vs ext) | reported |
+| thd_mismatch | <= -60 | dB | not a corner of this row | not a corner of this row | not a corner of this row | -68.15 (sch) / -67.46 (ext) | not a corner of this row | met |
+| phase_margin_mismatch | >= 50 | deg | not a corner of this row | not a corner of this row | 59.14 (sch) / 57.87 (ext) | not a corner of this row | not a corner of this row | met |
+| gain_margin_mismatch | >= 10 | dB | not a corner of this row | not a corner of this row | 14.3 (sch) / 14.91 (ext) | not a corner of this row | not a corner of this row | met |
+| swing_headroom | >= 0.15 | V | 0.2591 (sch) / 0.2591 (ext) | 0.1723 (sch) / 0.1703 (ext) | 0.2477 (sch) / 0.2475 (ext) | 0.1592 (sch) / 0.1573 (ext) | 0.2301 (sch) / 0.2319 (ext) | met |
+| stage3_split (stretch) | <= 5 | % | not a corner of this row | 22.83 (sch) / 23.14 (ext) | not a corner of this row | not a corner of this row | 4.239 (sch) / 4.433 (ext) | stretch, missed (best 23.14) |
+| pd_supply_current | <= 10000 | nA | 17.86 (sch) / 18.72 (ext) | 0.08009 (sch) / 0.6185 (ext) | 4007 (sch) / 4164 (ext) | 65.9 (sch) / 64.06 (ext) | 3347 (sch) / 3480 (ext) | met |
 | pd_supply_current_typical | <= 1000 | nA | 17.86 (sch) / 18.72 (ext) | not a corner of this row | not a corner of this row | not a corner of this row | not a corner of this row | met |
-| pd_leakage | <= 1000 | nA | 0.5454 (sch) / 0.8425 (ext) | 0.01904 (sch) / 0.3161 (ext) | 19.15 (sch) / 19.95 (ext) | 6.644 (sch) / 6.78 (ext) | 19.16 (sch) / 19.96 (ext) | met |
-| wake_up | <= 10 | us | 4.612 (sch) / 4.724 (ext) | 4.521 (sch) / 4.654 (ext) | 5.758 (sch) / 5.927 (ext) | 3.269 (sch) / 3.388 (ext) | 4.015 (sch) / 4.099 (ext) | met |
-| wake_after_pulse | <= 10 | us | 4.592 (sch) / 4.719 (ext) | 2.824 (sch) / 2.964 (ext) | 5.711 (sch) / 5.878 (ext) | 2.476 (sch) / 2.564 (ext) | 4.004 (sch) / 4.136 (ext) | met |
-| power_on | <= 10 | us | 0.8078 (sch) / 0.5655 (ext) | 3.534 (sch) / 3.668 (ext) | 0 (sch) / 0 (ext) | 1.579 (sch) / 1.648 (ext) | 0.08201 (sch) / 0.06485 (ext) | met |
-| bias_late | <= 10 | us | 5.16 (sch) / 5.29 (ext) | 4.086 (sch) / 3.932 (ext) | 6.346 (sch) / 6.498 (ext) | 3.463 (sch) / 3.449 (ext) | 4.445 (sch) / 4.566 (ext) | met |
-| no_bias_leakage | <= 1000 | nA | 0.454 (sch) / 0.7511 (ext) | 0.01881 (sch) / 0.3158 (ext) | 16.41 (sch) / 17.14 (ext) | 5.26 (sch) / 5.431 (ext) | 16.41 (sch) / 17.14 (ext) | met |
-| wake_min_current | >= -1 | uA | -1.653 (sch) / -2.063 (ext) | -1.103 (sch) / -1.724 (ext) | -0.7928 (sch) / -1.792 (ext) | -1.229 (sch) / -2.014 (ext) | -0.743 (sch) / -1.851 (ext) | missed (best -2.063) |
-| power_down | <= 1 | us | 0.0125 (sch) / 0.01437 (ext) | 0.01612 (sch) / 0.01902 (ext) | 0.01066 (sch) / 0.0121 (ext) | 0.01715 (sch) / 0.01918 (ext) | 0.01329 (sch) / 0.01505 (ext) | met |
+| pd_leakage | <= 1000 | nA | 0.5454 (sch) / 0.9265 (ext) | 0.01904 (sch) / 0.4001 (ext) | 19.15 (sch) / 20.07 (ext) | 6.643 (sch) / 6.9 (ext) | 19.16 (sch) / 20.08 (ext) | met |
+| wake_up | <= 10 | us | 4.593 (sch) / 4.729 (ext) | 4.508 (sch) / 4.63 (ext) | 5.745 (sch) / 5.892 (ext) | 3.3 (sch) / 3.368 (ext) | 4.002 (sch) / 4.121 (ext) | met |
+| wake_after_pulse | <= 10 | us | 4.593 (sch) / 4.722 (ext) | 2.824 (sch) / 2.963 (ext) | 5.731 (sch) / 5.875 (ext) | 2.474 (sch) / 2.528 (ext) | 4.012 (sch) / 4.135 (ext) | met |
+| power_on | <= 10 | us | 0.8166 (sch) / 0.5655 (ext) | 3.544 (sch) / 3.67 (ext) | 0 (sch) / 0 (ext) | 1.6 (sch) / 1.648 (ext) | 0.08214 (sch) / 0.06484 (ext) | met |
+| bias_late | <= 10 | us | 5.167 (sch) / 5.279 (ext) | 4.086 (sch) / 3.934 (ext) | 6.361 (sch) / 6.493 (ext) | 3.474 (sch) / 3.449 (ext) | 4.441 (sch) / 4.562 (ext) | met |
+| no_bias_leakage | <= 1000 | nA | 0.454 (sch) / 0.8352 (ext) | 0.01881 (sch) / 0.3998 (ext) | 16.41 (sch) / 17.26 (ext) | 5.26 (sch) / 5.551 (ext) | 16.41 (sch) / 17.26 (ext) | met |
+| wake_min_current | >= -1 | uA | -1.657 (sch) / -2.076 (ext) | -1.1 (sch) / -1.724 (ext) | -0.7945 (sch) / -1.792 (ext) | -1.228 (sch) / -2.014 (ext) | -0.7388 (sch) / -1.853 (ext) | missed (best -2.076) |
+| power_down | <= 1 | us | 0.01244 (sch) / 0.01435 (ext) | 0.01628 (sch) / 0.01902 (ext) | 0.01064 (sch) / 0.01188 (ext) | 0.017 (sch) / 0.01917 (ext) | 0.01329 (sch) / 0.01506 (ext) | met |
 
-The core's own rows, on its extracted layout (ext), from signoff run at commit af2a80f:
+The core's own rows, on its extracted layout (ext), from signoff run at commit ce43473:
 
 | Row | Limit | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -147,91 +147,105 @@ The core's own rows, on its extracted layout (ext), from signoff run at commit a
 | core_phase_margin | Loop phase margin of the extracted core alone, broken at its vgs pin, with a 2 kOhm input resistor and bias from the bench, at inputs of 0.5, 1.0 and 1.5 V |
 | core_area | Area of the drawn core, reported and not bound |
 
+## Transconductance drift
+
+The code is trimmed at 27 C and held from -40 to 85 C. The input resistor's res_high_po units rise 514 ppm/K, so the transconductance drifts about 3.2% (row gm_drift above, from signoff run at commit ce43473). A unit compensated by a res_xhigh_po segment, a fifth of the unit, would drift under 1.5% on either of the kit's two body coefficients of that material (-1470 ppm/K in the ngspice library, -1470 - 0.5 rs ppm/K in the combined library). It is not in the macro, because the combined library that sign-off loads drops that coefficient and gives the macro false operating points with the segment in place.
+
+Largest change of the conductance of eo_rin alone from 27 C, in percent, from make drift at commit ce43473 (bench/drift_kit.py, schematic, ideal virtual ground at VREF):
+
+| Corner | Drawn, ngspice library | Drawn, combined library | Compensated, ngspice card | Compensated, combined card's coefficient | Compensated, combined library (coefficient dropped) |
+|---|---|---|---|---|---|
+| tt_1v80_27 | 3.21 | 3.18 | 1.16 | 1.15 | 2.52 |
+| ss_1v62_m40 | 3.19 | 3.19 | 1.35 | 0.92 | 2.52 |
+| ff_1v98_85 | 3.23 | 3.18 | 0.91 | 1.43 | 2.52 |
+| ss_1v62_85 | 3.19 | 3.19 | 1.35 | 0.92 | 2.52 |
+| ff_1v62_85_rhigh | 3.19 | 3.19 | 1.35 | 0.93 | 2.53 |
+
 ## Power-down
 
 With pd high every tail, follower source and bias copy is off, the common-gate gate and the sink gate are held at vss, and the output and input pins are open. IBIAS may stay on, because it comes from a bias generator that other blocks share. The macro runs only while pd is low, IBIAS is present and VDD is up (near 1.3 V at tt_1v80_27). A bias detector and a supply check inside eo_bias give the last two conditions, and while any of the three is missing every pull-down of the power-down mode holds and both wake-up timers are emptied. When all three hold, a source of its own fills the 25 pF sink-gate filter for about 1 us, the filter resistor is bypassed from the replica, and the core's power-down line falls along a ramp, so that the common-gate device takes over gradually. The bypass opens a few microseconds later.
 
 A long power-down, a pd pulse of any length, power-on with pd low and IBIAS arriving after pd falls therefore give the same wake-up. The rows wake_up, wake_after_pulse, power_on and bias_late above bound each of them, no_bias_leakage bounds the pin currents with pd low and the IBIAS pin open, and pd_supply_current, pd_leakage and power_down bound the mode itself. Under a 1 Vpp, 10 MHz input the output sources up to about 2 uA for a fraction of a microsecond while the common-gate device turns on (row wake_min_current, missed against -1 uA).
 
-![Output current after each order of events, signoff run at commit af2a80f](plots/wake_up.png)
+![Output current after each order of events, signoff run at commit ce43473](plots/wake_up.png)
 
 ## Fitted model parameters
 
-Parameters of the error and noise model as fitted at each corner in the extracted run (signoff run at commit af2a80f), in SI units.
+Parameters of the error and noise model as fitted at each corner in the extracted run (signoff run at commit ce43473), in SI units.
 
 | Parameter | Unit | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh |
 |---|---|---|---|---|---|---|
 | celsius | C | 27 | -40 | 85 | 85 | 85 |
 | code |  | 15 | 23 | 6 | 28 | 30 |
-| unit_ratio |  | 1 | 1.098 | 0.8876 | 1.166 | 1.184 |
-| switch_loss | fraction | 0.002668 | 0.003274 | 0.003098 | 0.005673 | 0.004606 |
-| r_in | Ohm | 2001 | 1998 | 2001 | 2009 | 1997 |
+| unit_ratio |  | 1 | 1.098 | 0.8877 | 1.166 | 1.184 |
+| switch_loss | fraction | 0.002674 | 0.003331 | 0.003076 | 0.00571 | 0.004586 |
+| r_in | Ohm | 2001 | 1998 | 2001 | 2010 | 1998 |
 | u0 | V | 0.4992 | 0.4992 | 0.4991 | 0.4992 | 0.4992 |
-| i0 | A | 0.0004543 | 0.00045 | 0.0004581 | 0.0004539 | 0.0004544 |
+| i0 | A | 0.0004544 | 0.00045 | 0.0004582 | 0.000454 | 0.0004544 |
 | g_vg | S | 0.01129 | 0.01337 | 0.009816 | 0.01003 | 0.009748 |
-| c_vg | F | 4.998e-13 | 4.451e-13 | 4.234e-13 | 5.181e-13 | 5.278e-13 |
+| c_vg | F | 5.343e-13 | 4.83e-13 | 4.571e-13 | 5.492e-13 | 5.458e-13 |
 | loop_dc | V/V | 6767 | 6713 | 4966 | 5204 | 3482 |
 | gm1 | S | 0.0002489 | 0.0002316 | 0.0002761 | 0.0001977 | 0.0002035 |
-| gm2 | S | 0.0002406 | 0.0002849 | 0.0001895 | 0.0002023 | 0.0002031 |
-| gm3 | S | 0.004264 | 0.00445 | 0.003914 | 0.003544 | 0.003425 |
-| gm_ff | S | 0.0005449 | 0.000538 | 0.0005692 | 0.0004479 | 0.0004535 |
-| c_load | F | 4.741e-13 | 3.976e-13 | 5.59e-13 | 6.154e-13 | 5.939e-13 |
-| f_parasitic | Hz | 1.309e+09 | 1.617e+09 | 1.028e+09 | 828611734 | 827707909 |
-| f_mirror | Hz | 59595751 | 54109881 | 64778133 | 48471414 | 49658521 |
+| gm2 | S | 0.0002408 | 0.0002848 | 0.00019 | 0.0002024 | 0.0002032 |
+| gm3 | S | 0.004252 | 0.004439 | 0.003901 | 0.003535 | 0.003419 |
+| gm_ff | S | 0.000545 | 0.000538 | 0.0005692 | 0.0004479 | 0.0004536 |
+| c_load | F | 4.78e-13 | 4.017e-13 | 5.622e-13 | 6.177e-13 | 5.953e-13 |
+| f_parasitic | Hz | 1.293e+09 | 1.596e+09 | 1.018e+09 | 822968285 | 823839111 |
+| f_mirror | Hz | 59537382 | 54078025 | 64678184 | 48419694 | 49608502 |
 | follower | V/V | 0.8226 | 0.8301 | 0.8165 | 0.8144 | 0.8163 |
 | sink_gm | S | 9.285e-05 | 0.000106 | 8.392e-05 | 8.24e-05 | 8.367e-05 |
 | sink_gmb | S | 1.48e-05 | 1.667e-05 | 1.359e-05 | 1.307e-05 | 1.32e-05 |
 | sink_gds | S | 1.529e-06 | 1.759e-06 | 1.375e-06 | 1.575e-06 | 1.632e-06 |
 | sink_thermal | A2/Hz | 2.356e-24 | 1.9e-24 | 2.686e-24 | 2.643e-24 | 2.665e-24 |
 | sink_flicker | A2 | 1.122e-19 | 1.127e-19 | 1.113e-19 | 1.108e-19 | 1.108e-19 |
-| nsink_low | V2/Hz | 2.644e-14 | 2.182e-14 | 2.916e-14 | 3.567e-14 | 3.766e-14 |
+| nsink_low | V2/Hz | 2.644e-14 | 2.182e-14 | 2.916e-14 | 3.568e-14 | 3.766e-14 |
 | nsink_corner | Hz | 4320 | 4003 | 4770 | 3832 | 3605 |
-| nsink_floor | V2/Hz | 1.993e-20 | 1.305e-20 | 2.8e-20 | 3.055e-20 | 3.294e-20 |
+| nsink_floor | V2/Hz | 1.994e-20 | 1.306e-20 | 2.802e-20 | 3.057e-20 | 3.296e-20 |
 | amplifier_thermal | V2/Hz | 1.82e-16 | 1.347e-16 | 2.214e-16 | 2.512e-16 | 2.432e-16 |
 | amplifier_flicker | V2 | 6.345e-12 | 5.115e-12 | 6.985e-12 | 7.042e-12 | 7.038e-12 |
 
 ## THD over frequency
 
-THD in dB at 1.0 Vpp on 1.0 V, transistors / model, from make sweep at commit 4780201.
+THD in dB at 1.0 Vpp on 1.0 V, transistors / model, from make sweep at commit ce43473.
 
 | Frequency (MHz) | tt_1v80_27 | ss_1v62_m40 | ff_1v98_85 | ss_1v62_85 | ff_1v62_85_rhigh |
 |---|---|---|---|---|---|
-| 0.1 | -91.2 / -93.3 | -92.3 / -94.3 | -90.6 / -92.9 | -88.3 / -90.0 | -88.3 / -90.1 |
-| 0.2 | -85.2 / -87.3 | -86.3 / -88.3 | -84.6 / -86.9 | -82.2 / -84.0 | -82.3 / -84.1 |
-| 0.5 | -77.2 / -79.4 | -78.3 / -80.4 | -76.6 / -78.9 | -74.3 / -76.0 | -74.3 / -76.1 |
-| 1 | -71.2 / -73.3 | -72.3 / -74.3 | -70.6 / -72.9 | -68.3 / -70.0 | -68.3 / -70.1 |
-| 2 | -65.2 / -67.3 | -66.3 / -68.3 | -64.6 / -66.9 | -62.3 / -64.0 | -62.3 / -64.1 |
-| 5 | -57.2 / -59.4 | -58.3 / -60.4 | -56.5 / -59.0 | -54.3 / -56.1 | -54.3 / -56.2 |
-| 10 | -50.9 / -53.4 | -52.0 / -54.4 | -50.3 / -52.9 | -48.0 / -50.2 | -48.0 / -50.2 |
-| 20 | -43.9 / -47.2 | -45.2 / -48.5 | -43.2 / -46.3 | -41.0 / -44.1 | -41.0 / -44.0 |
+| 0.1 | -91.1 / -93.3 | -92.3 / -94.3 | -90.6 / -92.9 | -88.3 / -90.0 | -88.2 / -90.0 |
+| 0.2 | -85.1 / -87.3 | -86.3 / -88.4 | -84.5 / -86.9 | -82.3 / -84.0 | -82.2 / -84.0 |
+| 0.5 | -77.2 / -79.4 | -78.4 / -80.4 | -76.6 / -78.9 | -74.3 / -76.1 | -74.3 / -76.1 |
+| 1 | -71.2 / -73.3 | -72.4 / -74.4 | -70.6 / -72.9 | -68.3 / -70.1 | -68.3 / -70.1 |
+| 2 | -65.2 / -67.3 | -66.3 / -68.4 | -64.5 / -66.9 | -62.3 / -64.1 | -62.2 / -64.1 |
+| 5 | -57.2 / -59.4 | -58.3 / -60.5 | -56.5 / -58.9 | -54.3 / -56.2 | -54.3 / -56.2 |
+| 10 | -50.9 / -53.4 | -52.0 / -54.5 | -50.3 / -52.8 | -48.1 / -50.2 | -48.0 / -50.2 |
+| 20 | -43.9 / -47.2 | -45.2 / -48.5 | -43.1 / -46.2 | -41.0 / -44.1 | -40.9 / -43.9 |
 
-![THD over frequency, make sweep at commit 4780201](plots/thd_vs_frequency.png)
+![THD over frequency, make sweep at commit ce43473](plots/thd_vs_frequency.png)
 
 ## Trim yield
 
-Transconductance error after trim, transistor samples with mismatch against the model's predicted distribution, from make sweep at commit 4780201.
+Transconductance error after trim, transistor samples with mismatch against the model's predicted distribution, from make sweep at commit ce43473.
 
 | Corner | Samples | Limit (%) | Worst error (%) | Yield | Model yield |
 |---|---|---|---|---|---|
 | tt_1v80_27 | 300 | 1 | 0.389 | 100.0 % | 100.0 % |
-| ff_1v62_85_rhigh | 300 | 1 | 0.718 | 100.0 % | 100.0 % |
+| ff_1v62_85_rhigh | 300 | 1 | 0.809 | 100.0 % | 100.0 % |
 
-![Trim error histogram, make sweep at commit 4780201](plots/trim_error_histogram.png)
+![Trim error histogram, make sweep at commit ce43473](plots/trim_error_histogram.png)
 
 ## Noise
 
-Input-referred noise density at ff_1v98_85, transistors and model with the model's terms, from make sweep at commit 4780201.
+Input-referred noise density at ff_1v98_85, transistors and model with the model's terms, from make sweep at commit ce43473.
 
-![Noise spectrum, make sweep at commit 4780201](plots/noise_spectrum.png)
+![Noise spectrum, make sweep at commit ce43473](plots/noise_spectrum.png)
 
 ## Virtual-ground impedance
 
-Z_vg over frequency at every swept corner, transistors and model, from make sweep at commit 4780201.
+Z_vg over frequency at every swept corner, transistors and model, from make sweep at commit ce43473.
 
-![Z_vg over frequency, make sweep at commit 4780201](plots/zvg_vs_frequency.png)
+![Z_vg over frequency, make sweep at commit ce43473](plots/zvg_vs_frequency.png)
 
 ## Loop gain
 
-Loop gain magnitude and phase at ff_1v98_85, transistors and model, from make sweep at commit 4780201.
+Loop gain magnitude and phase at ff_1v98_85, transistors and model, from make sweep at commit ce43473.
 
-![Loop gain, make sweep at commit 4780201](plots/loop_gain.png)
+![Loop gain, make sweep at commit ce43473](plots/loop_gain.png)
