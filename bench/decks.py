@@ -92,18 +92,19 @@ def parse(log):
     return values
 
 
-def run(text, name, expect):
-    """Run one deck in SIGNOFF_DIR and return its readings, all of expect present."""
-    folder = Path(setting("SIGNOFF_DIR"))
+def run(text, name, expect, folder=None, timeout=1800):
+    """Run one deck in folder (SIGNOFF_DIR unless given) and return its
+    readings, all of expect present."""
+    folder = Path(setting("SIGNOFF_DIR")) if folder is None else Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                              timeout=1800)
+                              timeout=timeout)
     except FileNotFoundError:
         raise SimulationError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past 30 minutes") from None
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     problems = [line.strip() for line in log.splitlines() if ERROR.search(line)]

@@ -26,7 +26,6 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -35,7 +34,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bench.decks import ERROR, parse  # noqa: E402
+from bench import decks  # noqa: E402
 from elastic_ohm import trim  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "elastic_ohm.limits.toml"
@@ -154,25 +153,10 @@ def deck(title, corner, library, array, code, control):
 
 
 def simulate(folder, name, text, expect):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise DriftError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise DriftError(f"{path}: ran past {TIMEOUT_S} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    problems = [line.strip() for line in log.splitlines() if ERROR.search(line)]
-    if done.returncode != 0 or problems:
-        raise DriftError(f"{path}: {'; '.join(problems[:3]) or f'exit status {done.returncode}'}")
-    values = parse(log)
-    missing = [label for label in expect if label not in values]
-    if missing:
-        raise DriftError(f"{path}: no reading for {', '.join(missing)}")
-    return values
+        return decks.run(text, name, expect, folder=folder, timeout=TIMEOUT_S)
+    except decks.SimulationError as error:
+        raise DriftError(f"{folder}: {error}") from None
 
 
 def run(corner, array, library, out):
