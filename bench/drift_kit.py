@@ -42,7 +42,6 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 NGSPICE = PDK / "libs.tech" / "ngspice"
 COMBINED = PDK / "libs.tech" / "combined"
 XHIGH_BASE = PDK / "libs.ref" / "sky130_fd_pr" / "spice" / "sky130_fd_pr__res_xhigh_po__base.model.spice"
-LIBRARIES = ("ngspice", "combined", "signoff")
 # Runs of each array: the drawn one has no res_xhigh_po, so one of the
 # ngspice library's two cards is enough for it.
 RUNS = (("drawn", "ngspice"), ("drawn", "signoff"),
