@@ -506,10 +506,7 @@ proc draw_bias_block {} {
     # GUARD RING
     # A p+ ring 0.53 wide round the block, tied to both vss buses.
     lassign [list -0.6 -1.0 [expr {max([dict get $at bias_right], [dict get $at logic_right]) + 1.0}] [expr {[dict get $at logic_top] + 1.0}]] x1 y1 x2 y2
-    foreach {a b c d} {$x1 $y1 $x2 $y1+0.53  $x1 $y2-0.53 $x2 $y2
-                       $x1 $y1+0.53 $x1+0.53 $y2-0.53  $x2-0.53 $y1+0.53 $x2 $y2-0.53} {
-        tap 0 $a $b $c $d
-    }
+    ring $x1 $y1 $x2 $y2
     lassign [dict get $at bias_vss] xs ys
     foreach x [list $xv $xs] {stack $x $y1+0.265 0.26}
     rect m3 $xs-0.6 $y1 $xs+0.6 $ys

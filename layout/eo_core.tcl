@@ -382,10 +382,7 @@ proc draw_core {} {
     # A p+ ring 0.53 wide round the core, tied to vss on the left.
     set y2 [expr {max($ycap + [lindex $plate(cm2) 3] - [lindex $plate(cm2) 1], $y2) + 2.0}]
     lassign [list -0.6 -1.0 [expr {$right + 4.1}]] x1 y1 x2
-    foreach {a b c d} {$x1 $y1 $x2 $y1+0.53  $x1 $y2-0.53 $x2 $y2
-                       $x1 $y1+0.53 $x1+0.53 $y2-0.53  $x2-0.53 $y1+0.53 $x2 $y2-0.53} {
-        tap 0 $a $b $c $d
-    }
+    ring $x1 $y1 $x2 $y2
     stack -0.335 ($vb1+$vb2)/2 0.26
 
     # PINS

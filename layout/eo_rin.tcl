@@ -178,10 +178,7 @@ proc draw_rin {} {
     # A p+ ring 0.53 wide round the block. The dummies and the switch
     # row's tap reach it on metal1.
     lassign [list [expr {$xl - 1.2}] [expr {$ypin - 1.2}] [expr {max([col 52] + 2.0, $bx2 + 5.0)}] [expr {$ytop + 1.2}]] x1 y1 x2 y2
-    foreach {a b c d} {$x1 $y1 $x2 $y1+0.53  $x1 $y2-0.53 $x2 $y2
-                       $x1 $y1+0.53 $x1+0.53 $y2-0.53  $x2-0.53 $y1+0.53 $x2 $y2-0.53} {
-        tap 0 $a $b $c $d
-    }
+    ring $x1 $y1 $x2 $y2
     foreach c {0 52} edge [list $x1 $x2] {
         set x [col $c]
         foreach yd [list $hb $ht] {rect m1 min($x,$edge) $yd-0.3 max($x,$edge) $yd+0.3}

@@ -78,6 +78,14 @@ proc tap {p args} {
     foreach layer [list ${kind}cont mcon] {rect $layer $x1+$dx $y1+$dy $x2-$dx $y2-$dy}
 }
 
+# p+ guard ring 0.53 wide inside the box x1 y1 x2 y2
+proc ring {x1 y1 x2 y2} {
+    foreach {a b c d} {$x1 $y1 $x2 $y1+0.53  $x1 $y2-0.53 $x2 $y2
+                       $x1 $y1+0.53 $x1+0.53 $y2-0.53  $x2-0.53 $y1+0.53 $x2 $y2-0.53} {
+        tap 0 $a $b $c $d
+    }
+}
+
 # Letters of a pattern such as "D A8 B14 A8 D", one a finger
 proc fingers {pattern} {
     concat {*}[lmap token $pattern {regexp {^([A-Za-z])(\d*)$} $token -> letter n; lrepeat [expr {$n eq "" ? 1 : $n}] $letter}]
