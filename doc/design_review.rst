@@ -241,5 +241,10 @@ The power-down mode, the feedforward pair and their benches were read a third ti
      - margin risk, supply ripple reaching the ADC
      - Open. The drawn eo_rin is not the cause: with eo_rin on its schematic the figure at tt_1v80_27 is -48.30 dB, against -48.13 dB extracted and -48.30 dB with the eo_rin of commit 8f01321 (``signoff sim`` of idle without samples on the working copy after commit ce43473). The sequencer's supply check and pdc ramp, added in eo_bias since, are the first suspects.
      - The idle bench prints it at every corner; no row bounds it.
+   * - W8
+     - Documents claimed one wake-up for any power-on ramp, and margins without the bench's 1 kOhm VREF source.
+     - misleads users
+     - Narrowed to the 5 us ramp; bench sources named.
+     - power_on and loop copies, signoff sim at commit 621c952.
 
 The same reading found that the recovery deck integrated with the trapezoidal method, which rang from step to step at ff_1v98_85 (40.4 ns there on the extracted core in the sign-off run at commit ee2b79f, against about 10 ns at the other corners). Every transient deck and command bench now integrates with gear, and recovery reads 29.1 ns at ff_1v98_85 and 10.2 to 10.7 ns at the other corners in the sign-off run at commit af2a80f.

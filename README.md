@@ -70,6 +70,8 @@ Worst figure of each row at each corner, schematic / extracted eo_core, eo_bias 
 
 The table is written by `make results` (tools/results_table.py) from the two runs' `spec/values.csv`. Rows below the stretch rows are the project's own: gain margin, step settling, headroom at three inputs, recovery, the idle current, the model's own noise figure and agreement rows, three rows that repeat thd, phase_margin and gain_margin with 30 mismatch samples at the corner where each is worst, the headroom at the bottom of a 10 MHz swing, the stage-3 pair split, and the power-down rows.
 
+The benches of the macro drive it through bench/fixture.spice: VREF through 1 kOhm, VIN through 10 Ohm, VDD through 1 Ohm, and IBIAS from an ideal 10 uA source with 10 MOhm to VDD, with the ADC load on out. VREF drives the gates of the stage-1 and feedforward pairs, so its source shapes the loop near the gain-margin frequency: with a stiffer VREF source the gain margin reads lower and the phase margin higher than in the table, and the gain_margin row was still met at ff_1v98_85 (`signoff sim` of loop on the schematic with the 1 kOhm made 1 mOhm, at commit 621c952).
+
 Spread over 30 mismatch samples with the three blocks extracted, in the same run:
 
 | Row | Corner | Lowest | Highest | Sigma |
@@ -162,7 +164,7 @@ In the sign-off run at commit ee2b79f, `signoff run signoff/eo_core.toml` found 
 
 ## Power-down
 
-With pd high every tail, follower source, bias copy and the sink are off, the common-gate gate and the sink gate are held at vss, and IBIAS may keep flowing into its pin. The macro runs only while pd is low, IBIAS is present and VDD is up. eo_bias makes en from the three: a bias detector (a replica copy against a weak pull-up) and a supply check (a resistor current mirrored four times against a replica copy, near 1.3 V at tt_1v80_27, 1.45 V at ss_1v62_m40 and 1.05 V at ff_1v98_85) give the last two. While en is low, every pull-down of the power-down mode holds and both timers are emptied. When en rises, a source of four pn units fills the 25 pF sink-gate filter for 1.0 to 1.4 us, the filter resistor is bypassed from nrep, and pdc, the core's power-down line, falls along a ramp of about 0.13 V/us so that the common-gate device takes over gradually. A second timer, started once pdc is below mid-supply, opens the bypass 1.3 to 1.7 us later. A long power-down, a short pulse, power-on and a late IBIAS therefore give the same wake-up.
+With pd high every tail, follower source, bias copy and the sink are off, the common-gate gate and the sink gate are held at vss, and IBIAS may keep flowing into its pin. The macro runs only while pd is low, IBIAS is present and VDD is up. eo_bias makes en from the three: a bias detector (a replica copy against a weak pull-up) and a supply check (a resistor current mirrored four times against a replica copy, near 1.3 V at tt_1v80_27, 1.45 V at ss_1v62_m40 and 1.05 V at ff_1v98_85) give the last two. While en is low, every pull-down of the power-down mode holds and both timers are emptied. When en rises, a source of four pn units fills the 25 pF sink-gate filter for 1.0 to 1.4 us, the filter resistor is bypassed from nrep, and pdc, the core's power-down line, falls along a ramp of about 0.13 V/us so that the common-gate device takes over gradually. A second timer, started once pdc is below mid-supply, opens the bypass 1.3 to 1.7 us later. A long power-down, a short pulse, power-on by a 5 us VDD ramp from zero and a late IBIAS therefore give the same wake-up. Power-on with a 0.1 us or a 100 us VDD ramp is slower: the output is not within 1% of its settled value 10 us after the ramp ends, and no row bounds it (`signoff sim` on the schematic of a copy of the power_on deck with only the ramp changed, 100 us at tt_1v80_27 and 0.1 us at ff_1v98_85, at commit 621c952).
 
 | Row | Limit | Worst, schematic / extracted | Corner (extracted) |
 |---|---|---|---|
@@ -183,7 +185,7 @@ The figures are from the sign-off runs at commit ce43473 on the schematic and wi
 |---|---|---|---|---|---|
 | long power-down | -0.49 | -0.58 | -0.32 | -1.62 | -0.27 |
 | pd pulse of 0.1 to 3 us | -0.35 | -0.56 | -0.34 | -0.49 | -0.27 |
-| power-on | -1.19 | -4.95 | -0.72 | -1.31 | -0.98 |
+| power-on, 5 us VDD ramp | -1.19 | -4.95 | -0.72 | -1.31 | -0.98 |
 | IBIAS 0 to 8 us late | -0.31 | -0.56 | -0.30 | -0.24 | -0.24 |
 | long power-down, 1 Vpp at 10 MHz | -2.08 | -1.72 | -1.79 | -2.01 | -1.85 |
 
@@ -196,7 +198,7 @@ The detector threshold and the timers, from `signoff sim signoff/eo_bias.toml bi
 | en to rel, pdc past mid-supply (us) | 6.73 / 6.82 | 7.31 / 7.42 | 6.70 / 6.80 | 6.42 / 6.50 | 5.43 / 5.52 |
 | bypass timer, rel to b (us) | 1.31 / 1.34 | 1.26 / 1.31 | 1.36 / 1.39 | 1.60 / 1.64 | 1.70 / 1.73 |
 
-The output sources up to 2.08 uA against the -1 uA of wake_min_current while the common-gate device turns on under a 1 Vpp, 10 MHz input, and the row stands in signoff/pending with the seven attempts in doc/design_notes.rst. During power-on the core starts while VDD is still near 1.3 V and the output sources up to 4.95 uA for about 0.1 us, which no row bounds. While the common-gate device takes over, the output overshoots to up to 1.7 times its settled current and rings at 40 to 90 MHz for 0.2 to 0.5 us (W6 in doc/design_review.rst, open). The datasheet plots the four orders of events at the corner where the slowest of them settles last.
+The output sources up to 2.08 uA against the -1 uA of wake_min_current while the common-gate device turns on under a 1 Vpp, 10 MHz input, and the row stands in signoff/pending with the seven attempts in doc/design_notes.rst. During power-on by the 5 us VDD ramp of the power_on row the core starts while VDD is still near 1.3 V and the output sources up to 4.95 uA for about 0.1 us, which no row bounds; on the 0.1 us ramp of the run above it sources more. While the common-gate device takes over, the output overshoots to up to 1.7 times its settled current and rings at 40 to 90 MHz for 0.2 to 0.5 us (W6 in doc/design_review.rst, open). The datasheet plots the four orders of events at the corner where the slowest of them settles last.
 
 ## Trim
 

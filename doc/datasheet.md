@@ -40,6 +40,8 @@ with R = 2 kOhm, or 0.5 mS, after trim. The 5-bit trim code on trim4 to trim0 is
 
 Every row is measured at the corners below, unless it names its own. Resistors and capacitors follow the kit's low, typical or high models.
 
+The benches of the macro drive it from these sources: VREF through 1 kOhm, VIN through 10 Ohm, VDD through 1 Ohm, and IBIAS from an ideal 10 uA source with 10 MOhm to VDD, with the ADC load of the operating range on out. VREF drives the gates of the stage-1 and feedforward pairs, so its source shapes the loop near the gain-margin frequency: with a stiffer VREF source the gain margin reads lower, and the phase margin higher, than in the results below.
+
 | Corner | Process | VDD (V) | Temperature (C) | Resistors | Capacitors |
 |---|---|---|---|---|---|
 | tt_1v80_27 | tt | 1.80 | 27 | typical | typical |
@@ -165,7 +167,7 @@ Largest change of the conductance of eo_rin alone from 27 C, in percent, from ma
 
 With pd high every tail, follower source and bias copy is off, the common-gate gate and the sink gate are held at vss, and the output and input pins are open. IBIAS may stay on, because it comes from a bias generator that other blocks share. The macro runs only while pd is low, IBIAS is present and VDD is up (near 1.3 V at tt_1v80_27). A bias detector and a supply check inside eo_bias give the last two conditions, and while any of the three is missing every pull-down of the power-down mode holds and both wake-up timers are emptied. When all three hold, a source of its own fills the 25 pF sink-gate filter for about 1 us, the filter resistor is bypassed from the replica, and the core's power-down line falls along a ramp, so that the common-gate device takes over gradually. The bypass opens a few microseconds later.
 
-A long power-down, a pd pulse of any length, power-on with pd low and IBIAS arriving after pd falls therefore give the same wake-up. The rows wake_up, wake_after_pulse, power_on and bias_late above bound each of them, no_bias_leakage bounds the pin currents with pd low and the IBIAS pin open, and pd_supply_current, pd_leakage and power_down bound the mode itself. Under a 1 Vpp, 10 MHz input the output sources up to about 2 uA for a fraction of a microsecond while the common-gate device turns on (row wake_min_current, missed against -1 uA).
+A long power-down, a pd pulse of any length, power-on with pd low by a 5 us VDD ramp from zero and IBIAS arriving after pd falls therefore give the same wake-up. Power-on with a 0.1 us or a 100 us VDD ramp is slower: the output is not within 1% of its settled value 10 us after the ramp ends, and no row bounds it. The rows wake_up, wake_after_pulse, power_on and bias_late above bound each of the four, no_bias_leakage bounds the pin currents with pd low and the IBIAS pin open, and pd_supply_current, pd_leakage and power_down bound the mode itself. Under a 1 Vpp, 10 MHz input the output sources up to about 2 uA for a fraction of a microsecond while the common-gate device turns on (row wake_min_current, missed against -1 uA).
 
 ![Output current after each order of events, signoff run at commit ce43473](plots/wake_up.png)
 
